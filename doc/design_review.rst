@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it, and every fault
+below comes with a case that fails. The first table holds the faults of the first review, the
+second those of a later reading of the plan. Each row gives the fix now in the design, or the
+reason there is none, and the bench or run that shows it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A gain of -1 around a summing node at 0.35 V puts the tracked sampler output at 0.7 V minus
+       the input, so near 0 V, where the NMOS output stage clips.
+     - serious
+     - A sink resistor of 7/9 R1 from each summing node to VSS lifts the tracked level to 0.45 V.
+       The remaining 0.1 V step and the DAC's common-mode charge are cancelled by the level-shift
+       capacitors. The noise gain rises to 3.3 and the budget carries it.
+     - sampler_track rows at every corner (tracked level 0.2 V to 0.7 V), then the density rows.
+   * - DR2
+     - The unity-gain reset phase has feedback factor 1, the largest load and the switch pole, and
+       nothing measured its margin. Ringing there is frozen on X1.
+     - serious
+     - Every amplifier is compensated for 55 degrees in its reset phase with its real load and switch.
+     - int1_loop, int2_loop and sampler_loop print pm_reset_deg at every corner (locked rows).
+   * - DR3
+     - Opamp noise is frozen on X twice a cycle and reaches integrator 1 scaled by C_X/Cs1. A
+       .noise over 20 kHz alone reads 10 dB to 16 dB low.
+     - serious
+     - The budget folds each sampling configuration's noise, integrated to ten times its unity-gain
+       frequency, scales it by (C_X/Cs1)^2, adds the phases and divides by 128. Cc is chosen from it.
+     - scripts/budget.py and its tests (a resistor-only track stage worked by hand). The model's
+       per-phase .noise runs are not built yet and are listed as pending.
+   * - DR4
+     - Common-mode feedback of 0.5 pF a side corrects only 1/9 of the error a cycle and misses the
+       2 us start-up row.
+     - lesser
+     - 0.6 pF from each output to each X1 (1.2 pF a side), so the common mode recovers by 4/5.2 a cycle.
+     - cm_startup at every corner.
+   * - DR5
+     - The sampler's reset switch sits across R2, so its resistance is a gain error.
+     - lesser
+     - The switch stays below 0.5% of R2 at the slow corner, and R1 is drawn 100 ohm short so that
+       R1 plus the 100 ohm source equals R2.
+     - sampler_track prints the charge gain at +/-0.8 FS at every corner (rows 0.995 to 1.005).
+   * - DR6
+     - With both Ci cleared the comparator sees exactly zero, and silent devices can leave it balanced.
+     - lesser
+     - Reset holds the comparator's latch and forces its SR latch to D = 1 until the next phi1, and
+       holds L2 at 0. The integrators are released in the gap after phi1. The model starts from
+       the same state (y[-1] = -1, y[0] = +1).
+     - modulator prints D and DB at the first phi1 after release and counts undecided samples.
+   * - DR7
+     - At 0.85 FS to 0.9 FS the loop diverges, integrator 2 leaves its range and its node B falls
+       to -0.055 V.
+     - lesser
+     - The datasheet states the largest stable input.
+     - Model runs at 0.85 FS to 0.95 FS and an overload burst, a make target outside CI; not built yet.
+   * - DR8
+     - A regular nfet at X keeps 0.19 V of overdrive at ss, 0 C, 1.3 V.
+     - lesser
+     - Every switch at X is nfet_01v8_lvt, and its resistance sits inside the loop benches.
+     - The loop benches at ss_cold.
+   * - DR9
+     - The density budget was added in the wrong units.
+     - lesser
+     - The budget is kept in counts of 1/128. The window is left at +0.012 FS or -0.024 FS of
+       effective input error (scripts/budget.py).
+     - The density rows and int1_offset.
+   * - DR10
+     - The sampler is not auto-zeroed, so 1% of resistor mismatch is 3.5 mV of offset.
+     - lesser
+     - R1, R2, the sink resistors and the input pairs are sized for a sigma near 1.5 mV.
+     - int1_offset with its 8 mismatch samples.
+   * - DR11
+     - Integrator 1's real output steps reach 0.35 V and the node-B switch kicks X.
+     - lesser
+     - 15 ns of slewing is kept in the settling budget.
+     - int1_step at 350 mV, run once outside sign-off, result in the datasheet.
+   * - DR12
+     - The CPU estimate for the whole-circuit transient was a guess.
+     - lesser
+     - 20 cycles were timed at ss_cold and scaled before the bench's limit was set.
+     - The timing is recorded beside the modulator bench.
+   * - DR13
+     - Plan text: the newest-decision slip, the one-count difference, the loop benches' operating
+       point and the missing MIM bottom plate.
+     - lesser
+     - All four are in the design. The loop benches take their operating point from the 0.7 V input,
+       and the schematics carry bottom-plate estimates.
+     - The logic and modulator benches (decision order) and the loop benches.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - The start-up bench passes when the common-mode feedback never starts, since an output stuck
+       at a rail is also constant. With RST_N low the feedback is never exercised.
+     - serious
+     - cm_startup keeps RST_N high and times the entry of both integrators' common mode into
+       0.45 V +/-50 mV for good. It fails when the window is never reached.
+     - cm_startup at every corner.
+   * - R2.2
+     - The noise method divides the sampler's flicker noise by the oversampling ratio, although it
+       is already in band and integrator 1 does not cancel it (gain 3.28 in track, 1 in reset).
+     - serious
+     - The budget folds only white noise and adds the sampler's 1/f noise over the band with a gain
+       of 2.28, unfolded.
+     - scripts/budget.py (sampler flicker line) and its test. The model's noise figure is pending.
+   * - R2.3
+     - VICM from a supply divider or from IBIAS and a resistor moves the sampler's tracked level
+       by 3.3 times its error, out of range at 1.3 V and 1.5 V.
+     - serious
+     - VICM is 0.35 VREF from a ratio of matched poly units on the bench reference.
+     - bias bench; sampler_track at ss_cold (1.3 V) and ff_hot (1.5 V).
+   * - R2.4
+     - Nothing on transistors catches integrator 1 taking the newest decision when L2 closes late.
+     - serious
+     - The modulator bench compares the DAC that integrator 1 applies in every phi2 with the
+       decision of the cycle before, at every corner.
+     - modulator prints dac_order_errors (row of the project's own, at most 0).

@@ -1,0 +1,1 @@
+"""nestle-sigma models and measurements."""

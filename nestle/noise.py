@@ -1,0 +1,71 @@
+"""Noise of switched-capacitor stages from .noise spectra, and the in-band sums of the budget."""
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+def kt(celsius):
+    return BOLTZMANN * (celsius + 273.15)
+
+
+def frozen_variance(frequency, density, unity_gain_hz):
+    """Variance that a sampling edge freezes on a node.
+
+    density is the node's .noise spectrum in V/sqrt(Hz) for the configuration that is open at the
+    edge; it is squared and integrated up to ten times that loop's unity-gain frequency.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise ValueError("a noise spectrum needs matching 1-D frequency and density arrays")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise ValueError("the noise spectrum holds NaN or infinity")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0 or np.any(density < 0):
+        raise ValueError("noise frequencies must rise from above 0 Hz and densities be non-negative")
+    upper = 10.0 * unity_gain_hz
+    if not frequency[0] < upper <= frequency[-1]:
+        raise ValueError(f"the spectrum ({frequency[0]:g} Hz to {frequency[-1]:g} Hz) must reach {upper:g} Hz")
+    inside = frequency < upper
+    top = np.exp(np.interp(np.log(upper), np.log(frequency), np.log(np.maximum(density, 1e-30))))
+    f = np.append(frequency[inside], upper)
+    power = np.append(density[inside], top) ** 2
+    return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(f)))
+
+
+def folded_input_variance(phases, oversampling):
+    """In-band input-referred variance of one half from the edges that freeze white noise each cycle.
+
+    phases is a list of (frozen variance, scale) pairs, one for each sampling edge; scale is
+    C_X / Cs1 for a node X whose charge reaches integrator 1, and 1 for the sampler's output.
+    White noise frozen once a cycle spreads evenly to fs/2, so 1/oversampling of it falls in band.
+    """
+    if oversampling < 1:
+        raise ValueError("the oversampling ratio must be at least 1")
+    total = 0.0
+    for variance, scale in phases:
+        if variance < 0 or scale <= 0:
+            raise ValueError("frozen variances are non-negative and scales positive")
+        total += scale**2 * variance
+    return total / oversampling
+
+
+def flicker_in_band(density_1khz, gain, low_hz, high_hz):
+    """In-band variance of 1/f noise of density_1khz (V/sqrt(Hz) at 1 kHz) through gain.
+
+    Flicker noise is already in band, so it is integrated over the band and never divided by
+    the oversampling ratio.
+    """
+    if not 0 < low_hz < high_hz:
+        raise ValueError("the band needs 0 < low < high")
+    return gain**2 * density_1khz**2 * 1e3 * np.log(high_hz / low_hz)
+
+
+def miller_frozen_variance(celsius, cc, beta, noise_factor):
+    """Analytic stand-in for frozen_variance() of a two-stage Miller opamp in a loop of feedback factor beta.
+
+    The input-referred white density 8 kT noise_factor / gm, through a one-pole loop of
+    bandwidth beta gm / (2 pi Cc), leaves 2 kT noise_factor beta / Cc at the virtual ground
+    (and the same over beta at the output).
+    """
+    return 2.0 * kt(celsius) * noise_factor * beta / cc

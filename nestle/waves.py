@@ -1,0 +1,107 @@
+"""Figures of a whole-modulator transient, read from ngspice wrdata files."""
+
+import numpy as np
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read the waveform file ({error.strerror})") from None
+    header = [name.lower() for name in header]
+    if not header or header[0] != "time":
+        raise ValueError(f"{path}: the first line must name the columns, starting with time")
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise ValueError(f"{path}: no column for {', '.join(missing)}")
+    if len(rows) < 2 or any(len(row) != len(header) for row in rows):
+        raise ValueError(f"{path}: every row must hold {len(header)} numbers")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise ValueError(f"{path}: a row holds something that is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: the waveforms hold NaN or infinity")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    return {name: table[:, header.index(name)] for name in ["time", *(n.lower() for n in names)]}
+
+
+def sample(data, name, times):
+    """Values of a waveform at the given times, which must lie inside the record."""
+    time = data["time"]
+    times = np.asarray(times, dtype=float)
+    if times.min() < time[0] or times.max() > time[-1]:
+        raise ValueError(f"the record ({time[0]:g} s to {time[-1]:g} s) does not reach every sample of {name}")
+    return np.interp(times, time, data[name])
+
+
+def logic(levels, vdd):
+    """+1 above 80% of vdd, -1 below 20%, 0 between (undecided)."""
+    levels = np.asarray(levels, dtype=float)
+    return np.where(levels > 0.8 * vdd, 1, np.where(levels < 0.2 * vdd, -1, 0))
+
+
+def modulator(data, vdd, period, first_phi1, cycles=256):
+    """Density, decision order and decision levels of the whole-modulator run.
+
+    first_phi1 is the start of phi1 in the cycle whose following gap releases integrator 1. The
+    decision y[k] is read from D (and DB) in the middle of phi1 of cycle k + 1; the decision that
+    integrator 1 applies in phi2 of cycle k is read from DAC1NB (low for +1) and DAC1PB (low for -1),
+    and must equal y[k - 1], with y[-1] = -1 from reset.
+    """
+    if period <= 0 or cycles < 2:
+        raise ValueError("the period must be positive and at least two cycles counted")
+    decide = first_phi1 + (np.arange(cycles) + 1.25) * period
+    applied_at = first_phi1 + (np.arange(cycles) + 0.75) * period
+    d_levels = sample(data, "d", decide)
+    db_levels = sample(data, "db", decide)
+    d, db = logic(d_levels, vdd), logic(db_levels, vdd)
+    decided = (d != 0) & (db == -d)
+    y = np.where(decided, d, 0)
+    nb = logic(sample(data, "dac1nb", applied_at), vdd)
+    pb = logic(sample(data, "dac1pb", applied_at), vdd)
+    applied = np.where((nb == -1) & (pb == 1), 1, np.where((pb == -1) & (nb == 1), -1, 0))
+    expected = np.concatenate(([-1], y[:-1]))
+    return {
+        "density": float(np.mean(y)),
+        "undecided": int(np.count_nonzero(~decided)),
+        "dac_order_errors": int(np.count_nonzero(applied != expected)),
+        "d_first_v": float(d_levels[0]),
+        "db_first_v": float(db_levels[0]),
+    }
+
+
+def phase_ends(data, clock, vdd, before=2e-9):
+    """Times a little before each falling edge of a phase clock, where the outputs are settled."""
+    high = data[clock] > vdd / 2
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    return data["time"][falls] - before
+
+
+def common_mode_settling(data, vdd, ramp_end, target=0.45, window=0.05, tolerance=0.01):
+    """Time after the supply ramp from which both integrators' common modes stay settled.
+
+    Integrator 1's common mode is read at the end of each phi2 and integrator 2's at the end of each
+    phi1. A sample is settled when it lies within tolerance of its own final value (the mean of the
+    last three samples) and within window of target. Returns the time in seconds after ramp_end of
+    the first sample of the last settled run, or None if the last sample of either is unsettled.
+    """
+    worst = 0.0
+    for clock, plus, minus in (("ph2", "o1p", "o1n"), ("ph1", "o2p", "o2n")):
+        times = phase_ends(data, clock, vdd)
+        times = times[times > ramp_end]
+        if times.size < 6:
+            raise ValueError(f"fewer than 6 falls of {clock} after the ramp")
+        cm = 0.5 * (sample(data, plus, times) + sample(data, minus, times))
+        final = cm[-3:].mean()
+        good = (np.abs(cm - final) <= tolerance) & (np.abs(cm - target) <= window)
+        if not good[-1]:
+            return None
+        bad = np.flatnonzero(~good)
+        start = times[bad[-1] + 1] if bad.size else times[0]
+        worst = max(worst, start - ramp_end)
+    return worst

@@ -1,0 +1,3 @@
+# budget inputs with a negative capacitor allotment
+[loop]
+oversampling = -128
