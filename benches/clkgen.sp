@@ -60,8 +60,8 @@ meas tran t2f when v(ph2)=vh fall=1 from=t2r to=900n
 meas tran t1r when v(ph1)=vh rise=1 from=t2f to=1000n
 meas tran t1f2 when v(ph1)=vh fall=1 from=t1r to=1000n
 meas tran tcr when v(phc)=vh rise=1 from=t1f to=800n
-meas tran t1r0 when v(ph1)=vh rise=1 from=400n to=t1f
-meas tran t2f0 when v(ph2)=vh fall=1 from=400n to=t1r0
+let tback = t1f - 120e-9
+meas tran t1r0 when v(ph1)=vh rise=1 from=$&tback to=$&t1f
 let gap12_ns = (t2r - t1f)*1e9
 let gap21_ns = (t1r - t2f)*1e9
 let phc_delay_ns = (tcr - t1f)*1e9
