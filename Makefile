@@ -5,7 +5,7 @@ CONFIG := signoff/nestle_sigma.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup modulator test unit signoff budget step350 crossings clean
+.PHONY: all setup modulator test unit signoff budget step350 clean
 
 all: modulator
 
@@ -36,7 +36,7 @@ budget:
 
 # integrator 1 step of 350 mV, outside sign-off
 step350:
-	signoff sim $(CONFIG) int1_step --corner ss_cold --at step=0.35
+	signoff sim $(CONFIG) int1_step --corner ss_cold --at step=0.35 --out build/step350
 
 clean:
 	rm -rf build

@@ -24,9 +24,9 @@ rd d_src d 100
 xbias vdd 0 ibias vref vicm vbp bias
 xclk vdd 0 clk ph1 ph1b ph2 ph2b phc clkgen
 xlog vdd 0 d ph1 ph1b ph2 clk rst_n dac1pb dac1nb dac2pb dac2nb rsti rstc bit logic
-xsmp vdd 0 vbp vicm inp inn tp tn ph2 sampler
-xint1 vdd 0 vbp vicm vref tp tn o1p o1n ph1 ph2 rsti dac1pb dac1nb int1_core
-xint2 vdd 0 vbp vicm vref o1p o1n o2p o2n ph1 ph2 rsti dac2pb dac2nb int2_core
+xsmp vdd 0 vbp vicm inp inn tp tn tp tn ph2 sampler
+xint1 vdd 0 vbp vicm vref tp tn o1p o1n o1p o1n ph1 ph2 rsti dac1pb dac1nb int1_core
+xint2 vdd 0 vbp vicm vref o1p o1n o2p o2n o2p o2n ph1 ph2 rsti dac2pb dac2nb int2_core
 * the comparator's input gates
 xcmp vdd 0 vbp o2n o2p phc rstc dcmp dbcmp comparator
 cdcmp dcmp 0 5f

@@ -27,9 +27,9 @@ cdb db 0 5f
 xbias vdd 0 ibias vref vicm vbp bias
 xclk vdd 0 clk ph1 ph1b ph2 ph2b phc clkgen
 xlog vdd 0 d ph1 ph1b ph2 clk rst_n dac1pb dac1nb dac2pb dac2nb rsti rstc bit logic
-xsmp vdd 0 vbp vicm inp inn tp tn ph2 sampler
-xint1 vdd 0 vbp vicm vref tp tn o1p o1n ph1 ph2 rsti dac1pb dac1nb int1_core
-xint2 vdd 0 vbp vicm vref o1p o1n o2p o2n ph1 ph2 rsti dac2pb dac2nb int2_core
+xsmp vdd 0 vbp vicm inp inn tp tn tp tn ph2 sampler
+xint1 vdd 0 vbp vicm vref tp tn o1p o1n o1p o1n ph1 ph2 rsti dac1pb dac1nb int1_core
+xint2 vdd 0 vbp vicm vref o1p o1n o2p o2n o2p o2n ph1 ph2 rsti dac2pb dac2nb int2_core
 * the comparator's input gates
 xcmp vdd 0 vbp o2n o2p phc rstc dcmp db comparator
 cdcmp dcmp 0 5f
@@ -42,7 +42,7 @@ cbit bit 0 20f
 run
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
 meas tran tstart when v(ph2)=$&vh rise=3
-meas tran tend when v(ph2)=$&vh fall=3
+meas tran tend when v(ph2)=$&vh fall=1 td=$&tstart
 let tfinal = tend - 1n
 let vdiff = v(o1n) - v(o1p)
 meas tran final find vdiff at=$&tfinal

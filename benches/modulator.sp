@@ -1,6 +1,8 @@
 nestle-sigma whole modulator on transistors, +0.3 FS DC from reset
 * RST_N rises in phi2 of cycle 4; cycle 5 is the release cycle, and its phi1 starts at 5 T.
 * The post script reads y[k] in phi1 of cycle 6 + k for k = 0..255 and the DAC of every phi2.
+* CPU time, one thread: 25.5 cycles at ss_cold took 53 s, so the 261.5 cycles here take about
+* 9 min there; the whole run at tt took 463 s. The bench's time limit is 20 min.
 .include ../circuits/dsm_top.spice
 .param vdd=1.4
 .param tclk=195.3125n
@@ -25,13 +27,14 @@ cbit bit 0 20f
 
 .tran 0.5n {261.5*tclk} 0 1n
 .save v(vdd) v(xdut.d) v(xdut.db) v(xdut.dac1pb) v(xdut.dac1nb) i(vdd) i(vref)
-.meas tran ivdd avg i(vdd) from={133.5*tclk} to={261.5*tclk}
-.meas tran ivref avg i(vref) from={133.5*tclk} to={261.5*tclk}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+* supply current over the last 128 cycles, 133.5 T to 261.5 T
+meas tran ivdd avg i(vdd) from=26.07421875u to=51.07421875u
+meas tran ivref avg i(vref) from=26.07421875u to=51.07421875u
 let power_mw = -(ivdd*v(vdd)[0] + ivref*1.0)*1000
 print power_mw
 let d = v(xdut.d)

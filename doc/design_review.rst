@@ -49,8 +49,9 @@ First review
    * - DR5
      - The sampler's reset switch sits across R2, so its resistance is a gain error.
      - lesser
-     - The switch stays below 0.5% of R2 at the slow corner, and R1 is drawn 100 ohm short so that
-       R1 plus the 100 ohm source equals R2.
+     - The switch (nfet_01v8_lvt, 48 um) reads 33 ohm at tt and 50 ohm at ss, 0 C, 1.3 V, below
+       0.5% of R2. R2 is drawn 0.95% longer than R1 plus the 100 ohm source, which returns the
+       switch and the amplifier's finite gain.
      - sampler_track prints the charge gain at +/-0.8 FS at every corner (rows 0.995 to 1.005).
    * - DR6
      - With both Ci cleared the comparator sees exactly zero, and silent devices can leave it balanced.
@@ -79,17 +80,20 @@ First review
    * - DR10
      - The sampler is not auto-zeroed, so 1% of resistor mismatch is 3.5 mV of offset.
      - lesser
-     - R1, R2, the sink resistors and the input pairs are sized for a sigma near 1.5 mV.
+     - The resistors (about 240 um2 each) are sized for it. The sampler amplifier's input pair and
+       mirror are not yet: 8 samples read up to 17 mV (sigma 4.5 mV), and the row is pending.
      - int1_offset with its 8 mismatch samples.
    * - DR11
      - Integrator 1's real output steps reach 0.35 V and the node-B switch kicks X.
      - lesser
      - 15 ns of slewing is kept in the settling budget.
-     - int1_step at 350 mV, run once outside sign-off, result in the datasheet.
+     - int1_step at 350 mV, run once outside sign-off (make step350). At ss_cold it settled to
+       0.2 mV in 82 ns, against 36 ns for the 200 mV row.
    * - DR12
      - The CPU estimate for the whole-circuit transient was a guess.
      - lesser
-     - 20 cycles were timed at ss_cold and scaled before the bench's limit was set.
+     - 25.5 cycles took 53 s of one thread at ss_cold, so the whole 261.5 cycles take about
+       9 minutes there. The bench's limit is 20 minutes.
      - The timing is recorded beside the modulator bench.
    * - DR13
      - Plan text: the newest-decision slip, the one-count difference, the loop benches' operating

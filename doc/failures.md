@@ -1,0 +1,68 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix now in the design.
+
+## Noise readings ten thousand times too high
+A first .noise check of an input device gave microvolts per root hertz. Cause: ngspice's
+onoise_spectrum and inoise_spectrum are already in V/sqrt(Hz), and the script took their square
+root again. Fix: the budget squares the density before integrating, and its folding test works a
+resistor-only stage by hand.
+
+## Source follower in a noise bench
+A PMOS fed from a current source at its source showed almost no gain to its drain and a huge
+input-referred noise. Cause: the current source fixes the drain current, so the device acts as a
+follower. Fix: device noise benches hold the source at a voltage and load the drain with a resistor.
+
+## First bias reference far into strong inversion
+At 5 uA per um of width (W/L = 2/1) the reference diode sat at 0.86 V of Vsg, which leaves the
+opamp tails in triode at ss, 0 C, 1.3 V. Fix: 0.5 uA per um (W/L = 20/1), saturated from about
+0.2 V of |Vds|.
+
+## Opamp gain of 48 dB with short input devices
+The first two-stage opamp for integrator 1 had its input pair at L = 0.5 and its mirror at
+L = 2. The open-loop gain was 48 dB at tt and 32 dB at ff, 70 C. Cause: the narrow mirror sat
+at 0.65 V of Vgs, which left the input pair 0.2 V of Vds, near triode, and at L = 0.5 its gm/gds
+was below 10. Fix: wide lvt mirror devices at L = 1 (near 0.5 V), input pair at L = 1.5, and the
+second-stage load at L = 2. The loop benches now read 62.6 dB or more at every corner.
+
+## Folded-cascode first stage over the power budget
+A folded-cascode first stage carries the tail current twice, once in the pair and once in the
+folding branch, and put the three amplifiers near 1.25 mW on their own. Fix: plain two-stage
+Miller opamps with a mirror load and long devices for gain.
+
+## Sampler charge gain 1% low
+With R1 plus the source equal to R2 the sampler's charge gain read 0.991 at tt and 0.987 at
+ff, 70 C, the same at +0.8 FS and -0.8 FS. Cause: over the +/-0.2 V swing each half's
+amplifier, loaded by R2 and the sink, holds a large-signal gain near 450, and the summing node
+error is multiplied by the noise gain of 3.3. Fix: R2 is drawn 0.95% longer than R1 plus the
+source. The charge gain now reads 0.997 to 1.003 over the corners.
+
+## Reset-phase margin against settling
+A Miller zero resistor of 3.3 kOhm lifted integrator 1's reset-phase margin at ff, 70 C from 53
+to 59 degrees, but the pole-zero doublet it left stretched the 200 mV step at ss, 0 C from 59 ns
+to 75 ns. Fix: the second stage went from 72 uA to 90 uA, which moves the output pole out in
+the reset phase, and Rz settled at 8 um (near 3 kOhm). The margin is 60 degrees and the step
+settles in 36 ns.
+
+## Loop benches could not break the loop
+The integrator and sampler cells joined each amplifier's output to its network inside the cell,
+so a bench could only probe a copy of the half-cell, which signoff does not supply. Fix: each
+cell brings the amplifier outputs (AP, AN) and the network outputs out as separate ports, and
+dsm_top joins them. The loop benches insert the Tian probe between the two.
+
+## Settling measure read the wrong phase
+int1_step counted PH2 edges from time zero, but PH2 starts high, so its third fall came before
+its third rise and the measure had no interval. Fix: the end of the integrating phase is the
+first fall of PH2 after the step's start.
+
+## Power measure not seen by the control block
+The modulator deck's .meas lines for the supply currents ran after the control block, so
+power_mw had no operands and the whole run was void. Fix: the averages are measured inside the
+control block after the transient.
+
+## Input-referred offset over 5 mV
+With mismatch, 8 samples of int1_offset read 2.9 mV to 17.0 mV (sigma 4.5 mV) against the
+5 mV row. Cause: the sampler amplifier is not auto-zeroed, and its input pair (96 um2 a device)
+and mirror (56 um2) reach the input multiplied by the noise gain of 3.3. Larger devices load the
+summing node, whose pole already sits near 40 MHz against 6 kOhm. Not fixed yet. The row
+stands in signoff/pending with its best figure.
