@@ -50,16 +50,17 @@ capacitive common-mode feedback pulls the integrator outputs back to 0.45 V.
 ## Results
 
 Every figure below comes from the schematic (hand-written SPICE with junction areas and wire
-load estimates, kit devices only), simulated in ngspice by
-`signoff sim signoff/nestle_sigma.toml BENCH --corner CORNER` on 2026-12-22. The corners are
-tt (1.4 V, 27 C), ss_cold (ss, 1.3 V, 0 C, high R and C) and ff_hot (ff, 1.5 V, 70 C, low R and C).
-The integrator 1 layout, the real-number model and the logic's RTL are not built yet, so no
-figure here comes from an extracted layout or the model.
+load estimates, kit devices only), simulated in ngspice by the sign-off run of `make test`
+(`signoff run signoff/nestle_sigma.toml`, from .ci/run on a clean clone, 2026-12-22). The corners
+are tt (1.4 V, 27 C), ss_cold (ss, 1.3 V, 0 C, high R and C) and ff_hot (ff, 1.5 V, 70 C, low R
+and C). A dash marks a corner at which the row is not held. The integrator 1 layout, the
+real-number model and the logic's RTL are not built yet, so no figure here comes from an
+extracted layout or the model.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Bitstream density, +0.3 FS DC, 256 cycles from reset | modulator | 0.3047 | 0.2969 | 0.3047 | 0.28 to 0.32 |
-| Power from VDD and VREF, last 128 cycles | modulator | 0.965 mW | 0.845 mW | 1.121 mW | 1.2 mW at tt |
+| Bitstream density, +0.3 FS DC, 256 cycles from reset | modulator | 0.3047 | 0.3047 | 0.3047 | 0.28 to 0.32 |
+| Power from VDD and VREF, last 128 cycles | modulator | 0.965 mW | - | - | 1.2 mW |
 | DAC of integrator 1 against the decision before, errors | modulator | 0 | 0 | 0 | 0 |
 | Integrator 1 opamp DC gain | int1_loop | 65.4 dB | 66.0 dB | 62.6 dB | 60 dB |
 | Integrator 1 phase margin, integrating / reset | int1_loop | 81 / 65 deg | 85 / 69 deg | 76 / 61 deg | 55 deg |
@@ -67,14 +68,18 @@ figure here comes from an extracted layout or the model.
 | Integrator 2 phase margin, integrating / reset | int2_loop | 81 / 62 deg | 84 / 66 deg | 77 / 58 deg | 55 deg |
 | Sampler amplifier DC gain | sampler_loop | 64.9 dB | 65.6 dB | 61.5 dB | 60 dB |
 | Sampler phase margin, track / reset | sampler_loop | 73 / 67 deg | 76 / 73 deg | 71 / 62 deg | 55 deg |
-| Integrator 1 settling, 200 mV step to 0.2 mV | int1_step | 40 ns | 36 ns | 39 ns | 80 ns at ss_cold |
+| Integrator 1 settling, 200 mV step to 0.2 mV | int1_step | - | 36.3 ns | - | 80 ns |
 | Common mode within 10 mV after a 1 us supply ramp | cm_startup | 0.95 us | 0.95 us | 0.17 us | 2 us |
-| Sampler tracked level, 0 and +/-0.8 FS | sampler_track | 0.253 V to 0.653 V | 0.253 V to 0.654 V | 0.254 V to 0.652 V | 0.2 V to 0.7 V |
+| Sampler tracked level, 0 and +/-0.8 FS | sampler_track | 0.253 V to 0.654 V | 0.253 V to 0.654 V | 0.254 V to 0.652 V | 0.2 V to 0.7 V |
 | Sampler charge gain at +/-0.8 FS | sampler_track | 1.0018 | 1.0028 | 0.9972 | 0.995 to 1.005 |
-| Input-referred offset, 8 mismatch samples at tt | int1_offset | 17.0 mV worst, sigma 4.5 mV | | | 5 mV, not met |
+| VICM from VREF | bias | 349.98 mV | 349.98 mV | 349.98 mV | 345 mV to 355 mV |
+| Clock non-overlap, phi1 to phi2 / phi2 to phi1 | clkgen | 4.3 / 4.4 ns | 6.2 / 6.3 ns | 3.4 / 3.5 ns | 3 ns to 8 ns |
+| Comparator strobe after phi1 falls | clkgen | 1.7 ns | 2.5 ns | 1.3 ns | 1 ns to 3 ns |
+| Comparator decision after the strobe | comparator | 2.0 ns | 2.7 ns | 2.5 ns | 4 ns |
+| Input-referred offset, 8 mismatch samples | int1_offset | 17.0 mV worst | - | - | 5 mV, not met |
 
-The 200 mV step settles in 36 ns at ss_cold. Integrator 1's real steps reach 350 mV, and that step
-(`make step350`, outside sign-off) settled to 0.2 mV in 82 ns at ss_cold. The offset row is not
+Integrator 1's real steps reach 350 mV. That step (`make step350`, outside sign-off, schematic)
+settled to 0.2 mV in 82 ns at ss_cold, against 36 ns for the 200 mV row. The offset row is not
 met: the sampler amplifier is not auto-zeroed and its input devices reach the input through the
 noise gain of 3.3. It stands in signoff/pending with its best figure. The clock generator,
 comparator, loop logic and bias cell have their own benches and rows in the same configuration.

@@ -1,6 +1,8 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix now in the design.
+Each entry is a failure met while designing, with its cause and the fix now in the design. The
+figures come from schematic runs of the named benches while designing (signoff sim, or the same
+deck in plain ngspice with the kit's corner library), not from the model or a layout.
 
 ## Noise readings ten thousand times too high
 A first .noise check of an input device gave microvolts per root hertz. Cause: ngspice's
@@ -23,7 +25,7 @@ The first two-stage opamp for integrator 1 had its input pair at L = 0.5 and its
 L = 2. The open-loop gain was 48 dB at tt and 32 dB at ff, 70 C. Cause: the narrow mirror sat
 at 0.65 V of Vgs, which left the input pair 0.2 V of Vds, near triode, and at L = 0.5 its gm/gds
 was below 10. Fix: wide lvt mirror devices at L = 1 (near 0.5 V), input pair at L = 1.5, and the
-second-stage load at L = 2. The loop benches now read 62.6 dB or more at every corner.
+second-stage load at L = 2. int1_loop now reads 62.6 dB or more at every corner.
 
 ## Folded-cascode first stage over the power budget
 A folded-cascode first stage carries the tail current twice, once in the pair and once in the
