@@ -58,6 +58,7 @@ meas tran rn_neg find v(tn) at=2341.25n
 let step_zero = (rp_zero - tp_zero) - (rn_zero - tn_zero)
 let step_pos = (rp_pos - tp_pos) - (rn_pos - tn_pos)
 let step_neg = (rp_neg - tp_neg) - (rn_neg - tn_neg)
+* 0.4 V is xfs, the differential input of each step; change both together
 let gain_up = (step_pos - step_zero)/0.4
 let gain_down = (step_zero - step_neg)/0.4
 let gain_min = (gain_up + gain_down - abs(gain_up - gain_down))/2
