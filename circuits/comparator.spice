@@ -2,12 +2,16 @@
 .subckt comparator VDD VSS VBP INP INN PHC RSTC D DB
 
 * strobe and reset inversions
+* Minimum devices. Each drives only two latch-reset gates.
 XMIPN phcb PHC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIPP phcb PHC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIRN rstcb RSTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIRP rstcb RSTC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail, on from PHC rising until the latch has decided
+* 60 uA from VBP at the bias cell's 0.5 uA per um. The switch XMS is wide so
+* that its drop leaves XMT saturated. Once qa or qb falls the gate logic turns the
+* tail off, so the tail draws current only while the comparator decides.
 XMT ts VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 XMS tail tg ts VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMG1 tg PHC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,20 +22,27 @@ XMG5 g1 qa g2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 XMG6 g2 qb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
+* PMOS, because the inputs sit near 0.45 V. L = 0.35 for speed. Its offset of a few
+* mV enters at the quantizer and is shaped by both integrators, so area is not spent here.
 XM1 dp INP tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XM2 dn INN tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * regeneration latch
+* Cross-coupled nfets at minimum length, wide enough that the decision comes
+* about 2 ns after PHC at tt against the pair's drains and the rail latch gates.
 XM3 dp dn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4 dn dp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * latch reset to ground
+* Small, since dp and dn only need clearing within the 90 ns before the next strobe.
 XM5 dp phcb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM6 dn phcb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM7 dp RSTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM8 dn RSTC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * rail-to-rail latch, precharged high
+* Minimum devices. XM17 and XM18 are regular nfets, so they stay off until dp or
+* dn has risen well clear of ground.
 XM9 qa PHC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM10 qb PHC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM11 qa rstcb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,6 +55,8 @@ XM17 sa dn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 XM18 sb dp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SR latch, RSTC sets D
+* 1.5 um devices drive the logic's inputs within 1 ns. XM27 and XM30 are tied on
+* so that DB sees the same stack and load as D, which keeps the two edges equal.
 XM19 D qa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM20 D DB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XM21 D rstcb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
