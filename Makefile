@@ -5,7 +5,7 @@ CONFIG := signoff/nestle_sigma.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup modulator test unit signoff budget step350 clean
+.PHONY: all setup modulator test unit signoff budget step350 offset30 crossings clean
 
 all: modulator
 
@@ -16,7 +16,7 @@ setup:
 modulator: setup
 	signoff sim $(CONFIG) modulator --corner tt -j $(JOBS)
 
-test: setup unit signoff
+test: setup unit layout signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
@@ -37,6 +37,33 @@ budget:
 # integrator 1 step of 350 mV, outside sign-off
 step350:
 	signoff sim $(CONFIG) int1_step --corner ss_cold --at step=0.35 --out build/step350
+
+# input-referred offset over 30 mismatch samples, outside sign-off
+offset30:
+	signoff sim $(CONFIG) int1_offset --corner tt --samples 30 -j $(JOBS) --out build/offset30
+
+# each block's shortest bench at the crossings of the supply, temperature and RC ranges,
+# and the whole modulator at the two hot, low-supply ones; a missed row does not stop the rest
+CROSSINGS := ss_hot_lowv,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc
+crossings:
+	-signoff sim corners/crossings.toml bias clkgen comparator logic sampler_track sampler_loop \
+	  int1_loop int2_loop int1_step noise --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/blocks
+	signoff sim corners/crossings.toml modulator --corner ss_hot_lowv,ff_hot_lowv -j $(JOBS) \
+	  --out build/crossings/modulator
+
+.PHONY: layout layout_png
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# integrator 1 layout from the kit's generators; a failed script leaves no GDS
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/int1_core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/int1_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/int1_core.gds || { tail -n 20 build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
+
+# picture of the drawn integrator for the documents
+layout_png:
+	$(or $(PYTHON_EXE),$(PYTHON)) scripts/layout_png.py build/layout/int1_core.gds doc/int1_core_layout.png
 
 clean:
 	rm -rf build

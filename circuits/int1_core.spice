@@ -47,15 +47,6 @@ XLN LP PHI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 XCMO X O sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 XCMX X OX sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 
-* wire load estimates
-* Bottom plates of Ci, Ccm and Cs sit on O, OX and T, at about 10%.
-CWO O VSS 460f
-CWOX OX VSS 60f
-CWT T VSS 100f
-CWDP DP VSS 50f
-CWLP LP VSS 27f
-CWX X VSS 20f
-CWB B VSS 10f
 .ends int1_half
 
 .subckt int1_core VDD VSS VBP VICM VREF TP TN AP AN O1P O1N PH1 PH2 RSTI DAC1PB DAC1NB

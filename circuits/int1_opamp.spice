@@ -7,8 +7,9 @@ XM5 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=112 l=1 nf=14 ad=16.24 as=17.
 * input pair
 * L = 1.5 for gain at ff, 70 C, where the input pair has the least Vds.
 * About 0.37 mS at 27 uA (gm/Id 13.4), so 37 MHz with 1.6 pF.
-XM1 D1 INM TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 nf=15 ad=17.4 as=19.14 pd=127.9 ps=140.66
-XM2 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 nf=15 ad=17.4 as=19.14 pd=127.9 ps=140.66
+* 16 fingers of 7.5 um, drawn as two 8-finger units each in an ABBA row.
+XM1 D1 INM TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 nf=16 ad=17.4 as=19.58 pd=129.28 ps=145.44
+XM2 D2 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 nf=16 ad=17.4 as=19.58 pd=129.28 ps=145.44
 
 * mirror load
 * Wide lvt devices sit near 0.5 V, which leaves the input pair 0.26 V of Vds at
@@ -26,13 +27,9 @@ XM7 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=420 l=2 nf=42 ad=60.9 as=62.35
 * Miller compensation, 1.6 pF
 * Rz near 3 kOhm puts the zero in the left half plane, near the output pole of
 * the reset phase. At 2.2 kOhm the reset phase keeps 53 degrees at ff, 70 C.
-XRZ D2 Z VSS sky130_fd_pr__res_high_po w=1 l=8
+* The generator's 1.41 um poly at l = 11.5 gives 2.91 kOhm at tt, within 0.2% of the
+* 1 um by 8 um resistor it replaces (2.92 kOhm), both read with ngspice .op.
+XRZ D2 Z VSS sky130_fd_pr__res_high_po_1p41 l=11.5
 XCC Z OUT sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
 
-* wire load estimates
-* The Miller capacitor's bottom plate (about 10%) sits on OUT.
-CWOUT OUT VSS 175f
-CWD2 D2 VSS 5f
-CWZ Z VSS 3f
-CWTAIL TAIL VSS 8f
 .ends int1_opamp

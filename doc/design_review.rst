@@ -141,3 +141,62 @@ Second reading
      - The modulator bench compares the DAC that integrator 1 applies in every phi2 with the
        decision of the cycle before, at every corner.
      - modulator prints dac_order_errors (row of the project's own, at most 0).
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was read again before integrator 1 was drawn, because its sizes
+freeze once it is drawn. The figures name their runs, and the run folders are those that
+``signoff sim`` writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - int1_offset reads up to 17.0 mV over its 8 samples against 5 mV. The sampler amplifier's
+       pair and mirror, and the 0.35 V across R1, reach the input through the noise gain of 3.3.
+     - serious
+     - Not fixed. Degenerated current sinks in place of the sink resistors (noise gain 2) met the
+       row on all 8 samples (3.28 mV at most), but their bias started too late and cm_startup,
+       already met, read 3.2 us to 5 us. Three attempts on the start-up are in Design failures.
+       The row stays pending with its best figure.
+     - int1_offset (8 samples at tt); ``make offset30``, 30 samples, 0.47 mV to 16.7 mV, in
+       Input-referred offset over mismatch.
+   * - F2
+     - The noise margin was arithmetic only, 76.2 dB against 76 dB.
+     - serious
+     - The noise bench runs per-phase .noise of the sampler and both integrators, loaded as in the
+       circuit, and folds them as the plan says. It reads 104.7 uVrms and 70.5 dB at tt, far under
+       the row, because the amplifiers' mirrors add as much noise as their pairs. Three attempts
+       (Design failures) reached 71.8 dB. The row stays pending, out of reach within 1.2 mW.
+     - noise bench, dr_estimate row at every corner (.noise estimates), and its tests of the folding
+       on a resistor-only stage.
+   * - F3
+     - Settling is slowest at ss, 1.3 V, 70 C, and CI measured only ss, 1.3 V, 0 C.
+     - serious
+     - A row of our own, int1_settling_extracted_hot, holds the extracted step at ss_cold moved to
+       70 C to 80 ns. The extracted step settles in 58.4 ns at ss_cold and 67.4 ns at 70 C. The
+       crossings give 64.7 ns at ss, 1.3 V, 70 C and 71.4 ns at ff, 1.5 V, 70 C with high R and C,
+       on the schematic.
+     - int1_core configuration, int1_settling_extracted and int1_settling_extracted_hot; Crossings of
+       the ranges.
+   * - F4
+     - Thin margins on met rows: sampler gain 61.5 dB at ff_hot, integrator 2's reset-phase
+       margin 58.0 degrees at ff_hot, phi1-to-phi2 gap 3.41 ns at ff_hot.
+     - lesser
+     - The clock generator's delay inverters went to L = 1.65, and the gap is 3.97 ns at ff_hot.
+       The gain and margin rows were left as they are. The crossings show integrator 2's
+       reset-phase margin at 54.98 degrees at ss, 0 C, 1.3 V with low R and C, just under 55, and
+       this case is listed there.
+     - clkgen, sampler_loop and int2_loop at every corner; Crossings of the ranges.
+   * - F5
+     - The comparator and the clock generator gave almost no reason for their sizes.
+     - lesser
+     - Short reasons now sit beside their devices.
+     - Reading circuits/comparator.spice and circuits/clkgen.spice.

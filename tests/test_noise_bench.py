@@ -1,0 +1,154 @@
+import math
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from nestle import noise, noise_decks
+
+CASES = Path(__file__).with_name("cases")
+
+# the recorded RC stage: 20 kOhm into 1 pF at 27 C
+R, C, CELSIUS = 20e3, 1e-12, 27.0
+CORNER_HZ = 1 / (2 * math.pi * R * C)
+
+
+def one_pole_loop(frequency, unity_gain_hz, dc_gain=1e3):
+    return dc_gain / (1 + 1j * frequency * dc_gain / unity_gain_hz)
+
+
+def configuration(spectrum, unity_gain_hz):
+    frequency = np.geomspace(10, 10e9, 361)
+    return noise_decks.Configuration("sampler", "track", spectrum, frequency, one_pole_loop(frequency, unity_gain_hz))
+
+
+class RecordedRC(unittest.TestCase):
+    def setUp(self):
+        self.spectrum = noise_decks.read_noise(CASES / "noise_rc.dat")
+
+    def test_resistor_only_stage_folds_to_ktc(self):
+        # To 10 fc a one-pole stage holds (kT/C)(2/pi) atan(10) = 4.1440e-9 * 0.93655 = 3.8811e-9 V^2.
+        # Two equal phases, scale 1, over 128: 6.0642e-11 V^2, or 7.7873 uV.
+        frozen = configuration(self.spectrum, CORNER_HZ).frozen_variance()
+        ktc = noise.kt(CELSIUS) / C
+        self.assertAlmostEqual(ktc, 4.1440e-9, delta=1e-12)
+        self.assertAlmostEqual(frozen / 3.8811e-9, 1.0, delta=0.005)
+        folded = noise.folded_input_variance([(frozen, 1.0), (frozen, 1.0)], 128)
+        self.assertAlmostEqual(math.sqrt(folded) * 1e6, 7.7873, delta=0.02)
+
+    def test_the_resistor_is_the_whole_spectrum(self):
+        self.assertEqual(list(self.spectrum.devices), ["r1"])
+        self.assertEqual(list(self.spectrum.flicker), ["r1"])
+        np.testing.assert_allclose(self.spectrum.white(), self.spectrum.total, rtol=1e-6)
+        whole = configuration(self.spectrum, CORNER_HZ)
+        self.assertAlmostEqual(whole.frozen_variance(["r1"]) / whole.frozen_variance(), 1.0, places=6)
+
+    def test_spectrum_must_reach_ten_times_unity_gain(self):
+        short = noise_decks.read_noise(CASES / "noise_rc_short.dat")
+        with self.assertRaisesRegex(ValueError, "must reach"):
+            configuration(short, CORNER_HZ).frozen_variance()
+        self.assertGreater(configuration(short, 1e6).frozen_variance(), 0)
+
+
+class BrokenOutputs(unittest.TestCase):
+    def test_missing_file(self):
+        with self.assertRaisesRegex(noise_decks.NoiseRunError, "cannot read"):
+            noise_decks.read_noise(CASES / "noise_absent.dat")
+
+    def test_garbled_number(self):
+        with self.assertRaisesRegex(noise_decks.NoiseRunError, "not a number"):
+            noise_decks.read_noise(CASES / "noise_garbled.dat")
+
+    def test_short_row(self):
+        with self.assertRaisesRegex(noise_decks.NoiseRunError, "row 5 holds 6 fields"):
+            noise_decks.read_noise(CASES / "noise_short_row.dat")
+
+    def test_no_total(self):
+        with self.assertRaisesRegex(noise_decks.NoiseRunError, "no onoise_spectrum"):
+            noise_decks.read_noise(CASES / "noise_no_total.dat")
+
+    def test_no_header(self):
+        with self.assertRaisesRegex(noise_decks.NoiseRunError, "name the columns"):
+            noise_decks.read_table(CASES / "waves_no_header.dat")
+
+    def test_aborted_run(self):
+        with self.assertRaisesRegex(noise_decks.NoiseRunError, "Too many iterations"):
+            noise_decks.check_log((CASES / "noise_failed.log").read_text())
+
+    def test_unfinished_run(self):
+        with self.assertRaisesRegex(noise_decks.NoiseRunError, "did not finish"):
+            noise_decks.check_log("Circuit: nestle-sigma noise\nNo. of Data Rows : 161\n")
+
+
+class LoopGain(unittest.TestCase):
+    def test_one_pole_crossing(self):
+        frequency = np.geomspace(10, 10e9, 361)
+        self.assertAlmostEqual(noise.unity_gain_frequency(frequency, one_pole_loop(frequency, 30e6)) / 30e6, 1.0, delta=2e-3)
+        self.assertAlmostEqual(noise.unity_gain_frequency(frequency, one_pole_loop(frequency, 60e6)) / 30e6, 2.0, delta=4e-3)
+
+    def test_loop_below_one(self):
+        frequency = np.geomspace(10, 10e9, 361)
+        with self.assertRaisesRegex(ValueError, "never falls through 1"):
+            noise.unity_gain_frequency(frequency, one_pole_loop(frequency, 30e6, dc_gain=0.5))
+
+
+class Flicker(unittest.TestCase):
+    def spectrum(self, amplitude):
+        frequency = np.geomspace(100, 1e6, 161)
+        density = amplitude / np.sqrt(frequency)
+        return noise_decks.Spectrum(frequency, density, {"m1": density}, {"m1": density})
+
+    def test_phases_subtract(self):
+        # 3a in track and a in reset leave (2a)^2 / f, so 4 a^2 ln(64) over 312.5 Hz to 20 kHz.
+        a = 1e-6
+        track, reset = self.spectrum(3 * a), self.spectrum(a)
+        expected = 4 * a**2 * math.log(64)
+        self.assertAlmostEqual(noise_decks.flicker_difference(track, reset, 312.5, 20e3) / expected, 1.0, delta=1e-3)
+        self.assertAlmostEqual(noise_decks.flicker_difference(track, track, 312.5, 20e3), 0.0)
+
+    def test_device_missing_in_one_phase(self):
+        track, reset = self.spectrum(1e-6), self.spectrum(1e-6)
+        reset.flicker = {"m2": reset.flicker["m1"]}
+        with self.assertRaisesRegex(noise_decks.NoiseRunError, "m1"):
+            noise_decks.flicker_difference(track, reset, 312.5, 20e3)
+
+
+class CapacitanceOnX(unittest.TestCase):
+    def setUp(self):
+        subckts, top = noise_decks.parse_netlist((CASES / "noise_cx.spice").read_text())
+        self.found = noise_decks.node_capacitors(noise_decks.flatten(subckts, top), "xint1.xp")
+
+    def test_walk_finds_what_is_on_x(self):
+        expressions = [expression for _, expression, _, _ in self.found]
+        self.assertEqual(expressions, [
+            "@m.xint1.xhp.xop.xm1.msky130_fd_pr__pfet_01v8_lvt",
+            "@c.xint1.xhp.xcs1.c1[capacitance]",
+            "@c.xint1.xhp.xcd.c1[capacitance]",
+            "@c.xint1.xhp.xcmx.c1[capacitance]",
+            "@c.xint1.xhp.cwx[capacitance]",
+        ])
+        self.assertEqual([far for *_, far in self.found], [None, "tp", "xint1.xhp.dp", "o1n", "0"])
+
+    def test_sums(self):
+        values = [0.3e-12, 1.0e-12, 0.5e-12, 0.6e-12, 0.02e-12]
+        capacitors = [(value, kind, far) for value, (_, _, kind, far) in zip(values, self.found)]
+        spectrum = noise_decks.Spectrum(np.array([1.0, 2.0]), np.zeros(2))
+        setup = noise_decks.Configuration("int1", "reset", spectrum, np.array([1.0, 2.0]), np.ones(2), capacitors)
+        caps = noise_decks.capacitances(setup, "tp")
+        self.assertAlmostEqual(caps["sampling"], 1.0e-12)
+        self.assertAlmostEqual(caps["switched"], 0.5e-12)
+        self.assertAlmostEqual(caps["total"], 2.42e-12)
+        with self.assertRaisesRegex(noise_decks.NoiseRunError, "no capacitor between"):
+            noise_decks.capacitances(setup, "tn")
+
+
+class Shaping(unittest.TestCase):
+    def test_ktc_and_first_order_shaping(self):
+        # 1 pF with 0.5 pF switched beside it: 2 kT (1.5) / 1 pF
+        self.assertAlmostEqual(noise.ktc_variance(27, 1e-12, 0.5e-12) / (3 * noise.kt(27) / 1e-12), 1.0)
+        # pi^2 / (3 * 128^2) / 0.25^2
+        self.assertAlmostEqual(noise.first_order_shaping(128, 0.25) / 3.2127e-3, 1.0, delta=1e-4)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -68,3 +68,56 @@ With mismatch, 8 samples of int1_offset read 2.9 mV to 17.0 mV (sigma 4.5 mV) ag
 and mirror (56 um2) reach the input multiplied by the noise gain of 3.3. Larger devices load the
 summing node, whose pole already sits near 40 MHz against 6 kOhm. Not fixed yet. The row
 stands in signoff/pending with its best figure.
+
+## Current sinks at the sampler's summing nodes: start-up too slow
+To cut the sampler's noise gain from 3.3 to 2, the sink resistors were replaced by degenerated
+NMOS current sinks (45 uA a half), biased from a small loop that forces VICM across a poly
+reference resistor, so the tracked level still follows the poly sheet. With a 300 um2 input pair
+and 10 kOhm resistors, int1_offset read 0.24 mV to 3.28 mV over its 8 samples (sigma 1.1 mV) at
+tt, the charge gain 0.999 to 1.001 and the power 1.06 mW. cm_startup then read 4.2 us to 5 us
+against 2 us. Cause: the sink bias starts only once the PMOS bias line is up and its loop has
+slewed its compensation capacitor, and until then the sampler tracks near 0 V. Integrator 1
+integrates that common-mode error and its feedback removes it at about 0.9 a cycle. Three
+attempts on the sink bias did not hold every corner:
+
+1. 2 uA in the error amplifier, 1 pF of compensation and a 10 uA gate branch: 3.6 us to 4.0 us.
+2. Compensation split between VDD and VSS (half each), so the gate starts near its final value:
+   the gate overshoots while the supply ramps, 4.0 us to 4.8 us.
+3. The same split at 0.38 and 0.25 of the capacitance to VDD: 3.2 us to 3.8 us, then 0.56 us at
+   tt and 1.83 us at ss, 0 C, 1.3 V, but no settling at ff, 70 C, 1.5 V.
+
+The sampler keeps its sink resistors, which hold cm_startup at every corner, and int1_offset stays
+pending with its best figure. A sink that is right from the first cycle (a start-up that holds the
+sampler in reset until the bias is up) is the next step.
+
+## Sampler ringing in track with a small Miller zero resistor
+With the sinks above and a 2.5 pF Miller capacitor, sampler_track read a charge gain of 0.938 at
+tt, although a DC operating point gave 0.998. Cause: with Rz near 1.4 kOhm the track phase, loaded
+by Cs1 into integrator 1's resetting X, rang near 10 MHz and was still 6% off at the end of
+phi1, while sampler_loop's small-signal margin read 60 degrees. A larger Rz damped it, but its
+pole with the 180 um by 1.5 um second-stage gate cut the reset-phase margin to 37 degrees at ss,
+0 C, 1.3 V. Fix in that design: M6 at L = 1 and Rz near 2.7 kOhm. The loop benches alone do not
+show the coupled ringing, so sampler_track's charge gain is the figure that guards it.
+
+## Sampler charge gain low at ff, 70 C from R2's load
+With 10 kOhm resistors the charge gain at ff, 70 C read 0.993 even at DC. Cause: R2 loads the
+amplifier's output, so the second stage's gain is only about gm6 R2, near 8 at 60 uA. Fix in
+that design: 90 uA in the second stage and R2 centred over the corners.
+
+## Noise far above the budget
+The noise bench reads 104.7 uVrms in band at tt (dynamic range estimate 70.5 dB against 76 dB),
+where the budget gave 54.6 uVrms. Integrator 1's amplifier gives 86 uV of it and the sampler 55
+uV. Cause: the budget took a noise factor of 1 for each amplifier, while the .noise runs show
+the lvt mirror devices, near weak inversion, adding about as much as the input pair and more, so
+the frozen noise is three to four times the budget's in power. Three attempts on the noise bench,
+at tt:
+
+1. The sampler with current sinks (noise gain 2, above): 97.9 uV, 71.1 dB.
+2. Integrator 1's mirror at low gm (10 um by 4 um): 93.8 uV, 71.5 dB.
+3. The same with 0.4 pF of common-mode capacitance on each X in place of 0.6 pF: 90.5 uV,
+   71.8 dB, and cm_startup is then over 2 us (an earlier record).
+
+Reaching 76 dB needs about half the noise voltage. With C_X/Cs1 near 3.3 that is four times
+integrator 1's Cc at the same bandwidth, so four times its input gm and current, about 0.7 mW
+more against the 1.2 mW row, or a redesign of the first stage (a larger Cs1 with the capacitor
+ratios scaled). The row stays pending and unmet with its best figure.
