@@ -29,17 +29,18 @@ XMC1N PH1B PH1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.
 XMC1P PH1B PH1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * phase 1 non-overlap delay
-* Four starved inverters at minimum width and L = 1.65 set most of the gap.
-* The gap tracks the switches' own speed over the corners. It reads about 3.4 ns
-* at ff, 1.5 V, 70 C with L = 1.5, which left too little margin on 3 ns.
-XMD11N d11 PH1B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD11P d11 PH1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD12N d12 d11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD12P d12 d11 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD13N d13 d12 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD13P d13 d12 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD14N g1 d13 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD14P g1 d13 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Four starved inverters at minimum width and L = 1.5 set most of the gap.
+* The gap tracks the switches' own speed over the corners. At L = 1.65 the whole
+* modulator took wrong DAC decisions at ff, 1.5 V, 70 C, so the gap stays near
+* 3.4 ns there.
+XMD11N d11 PH1B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD11P d11 PH1B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD12N d12 d11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD12P d12 d11 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD13N d13 d12 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD13P d13 d12 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD14N g1 d13 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD14P g1 d13 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * phase 2 gate
 XMG2NA x2 clkb s2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -58,14 +59,14 @@ XMC2N PH2B PH2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.
 XMC2P PH2B PH2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * phase 2 non-overlap delay
-XMD21N d21 PH2B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD21P d21 PH2B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD22N d22 d21 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD22P d22 d21 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD23N d23 d22 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD23P d23 d22 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD24N g2 d23 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD24P g2 d23 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD21N d21 PH2B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD21P d21 PH2B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD22N d22 d21 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD22P d22 d21 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD23N d23 d22 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD23P d23 d22 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD24N g2 d23 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD24P g2 d23 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * strobe, low through phase 1
 * PHC rises a delay after PH1 falls. The L = 2 inverter sets the 1 ns to 3 ns

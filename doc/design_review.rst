@@ -172,8 +172,8 @@ freeze once it is drawn. The figures name their runs, and the run folders are th
      - The noise margin was arithmetic only, 76.2 dB against 76 dB.
      - serious
      - The noise bench runs per-phase .noise of the sampler and both integrators, loaded as in the
-       circuit, and folds them as the plan says. It reads 104.7 uVrms and 70.5 dB at tt, far under
-       the row, because the amplifiers' mirrors add as much noise as their pairs. Three attempts
+       circuit, and folds them as the plan says. It reads 102.6 uVrms and 70.7 dB at tt (69.6 dB
+       at ff_hot), far under the row, because the amplifiers' mirrors add as much noise as their pairs. Three attempts
        (Design failures) reached 71.8 dB. The row stays pending, out of reach within 1.2 mW.
      - noise bench, dr_estimate row at every corner (.noise estimates), and its tests of the folding
        on a resistor-only stage.
@@ -181,7 +181,7 @@ freeze once it is drawn. The figures name their runs, and the run folders are th
      - Settling is slowest at ss, 1.3 V, 70 C, and CI measured only ss, 1.3 V, 0 C.
      - serious
      - A row of our own, int1_settling_extracted_hot, holds the extracted step at ss_cold moved to
-       70 C to 80 ns. The extracted step settles in 58.4 ns at ss_cold and 67.4 ns at 70 C. The
+       70 C to 80 ns. The extracted step settles in 59.2 ns at ss_cold and 67.8 ns at 70 C. The
        crossings give 64.7 ns at ss, 1.3 V, 70 C and 71.4 ns at ff, 1.5 V, 70 C with high R and C,
        on the schematic.
      - int1_core configuration, int1_settling_extracted and int1_settling_extracted_hot; Crossings of
@@ -190,10 +190,11 @@ freeze once it is drawn. The figures name their runs, and the run folders are th
      - Thin margins on met rows: sampler gain 61.5 dB at ff_hot, integrator 2's reset-phase
        margin 58.0 degrees at ff_hot, phi1-to-phi2 gap 3.41 ns at ff_hot.
      - lesser
-     - The clock generator's delay inverters went to L = 1.65, and the gap is 3.97 ns at ff_hot.
-       The gain and margin rows were left as they are. The crossings show integrator 2's
-       reset-phase margin at 54.98 degrees at ss, 0 C, 1.3 V with low R and C, just under 55, and
-       this case is listed there.
+     - None kept. Delay inverters at L = 1.65 gave a 3.97 ns gap at ff_hot, but the whole
+       modulator then took wrong DAC decisions there (Design failures), so they are back at
+       L = 1.5 and 3.41 ns. The gain and margin rows were left as they are. The crossings show
+       integrator 2's reset-phase margin at 54.98 degrees at ss, 0 C, 1.3 V with low R and C, just
+       under 55, and this case is listed there.
      - clkgen, sampler_loop and int2_loop at every corner; Crossings of the ranges.
    * - F5
      - The comparator and the clock generator gave almost no reason for their sizes.

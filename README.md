@@ -49,58 +49,74 @@ capacitive common-mode feedback pulls the integrator outputs back to 0.45 V.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with junction areas and wire
-load estimates, kit devices only), simulated in ngspice by the sign-off run of `make test`
-(`signoff run signoff/nestle_sigma.toml`, from .ci/run on a clean clone, 2026-12-22). The corners
-are tt (1.4 V, 27 C), ss_cold (ss, 1.3 V, 0 C, high R and C) and ff_hot (ff, 1.5 V, 70 C, low R
-and C). A dash marks a corner at which the row is not held. The integrator 1 layout, the
-real-number model and the logic's RTL are not built yet, so no figure here comes from an
-extracted layout or the model.
+The figures below come from the sign-off runs of `make test` on this tree
+(`signoff run signoff/nestle_sigma.toml` and `signoff run signoff/int1_core.toml`, 2026-12-22).
+Integrator 1 is drawn (layout/int1_core.tcl) and every bench of the whole-circuit configuration
+simulates its extracted netlist, with the other blocks as hand-written schematics (kit devices,
+junction areas, wire-load estimates). The Source column says which: "extracted" for integrator 1
+drawn and the rest schematic, "schematic" for a bench without integrator 1, and ".noise estimate"
+for the noise bench, whose figures fold per-phase .noise runs of each sampling configuration and
+are not a periodic noise analysis. The corners are tt (1.4 V, 27 C), ss_cold (ss, 1.3 V, 0 C,
+high R and C) and ff_hot (ff, 1.5 V, 70 C, low R and C). A dash marks a corner at which the row
+is not held. The real-number model and the logic's RTL are not built yet, so no figure comes
+from the model.
 
-| Figure | Bench | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|
-| Bitstream density, +0.3 FS DC, 256 cycles from reset | modulator | 0.3047 | 0.3047 | 0.3047 | 0.28 to 0.32 |
-| Power from VDD and VREF, last 128 cycles | modulator | 0.965 mW | - | - | 1.2 mW |
-| DAC of integrator 1 against the decision before, errors | modulator | 0 | 0 | 0 | 0 |
-| Integrator 1 opamp DC gain | int1_loop | 65.4 dB | 66.0 dB | 62.6 dB | 60 dB |
-| Integrator 1 phase margin, integrating / reset | int1_loop | 81 / 65 deg | 85 / 69 deg | 76 / 61 deg | 55 deg |
-| Integrator 2 opamp DC gain | int2_loop | 65.1 dB | 65.7 dB | 61.9 dB | 60 dB |
-| Integrator 2 phase margin, integrating / reset | int2_loop | 81 / 62 deg | 84 / 66 deg | 77 / 58 deg | 55 deg |
-| Sampler amplifier DC gain | sampler_loop | 64.9 dB | 65.6 dB | 61.5 dB | 60 dB |
-| Sampler phase margin, track / reset | sampler_loop | 73 / 67 deg | 76 / 73 deg | 71 / 62 deg | 55 deg |
-| Integrator 1 settling, 200 mV step to 0.2 mV | int1_step | - | 36.3 ns | - | 80 ns |
-| Common mode within 10 mV after a 1 us supply ramp | cm_startup | 0.95 us | 0.95 us | 0.17 us | 2 us |
-| Sampler tracked level, 0 and +/-0.8 FS | sampler_track | 0.253 V to 0.654 V | 0.253 V to 0.654 V | 0.254 V to 0.652 V | 0.2 V to 0.7 V |
-| Sampler charge gain at +/-0.8 FS | sampler_track | 1.0018 | 1.0028 | 0.9972 | 0.995 to 1.005 |
-| VICM from VREF | bias | 349.98 mV | 349.98 mV | 349.98 mV | 345 mV to 355 mV |
-| Clock non-overlap, phi1 to phi2 / phi2 to phi1 | clkgen | 4.3 / 4.4 ns | 6.2 / 6.3 ns | 3.4 / 3.5 ns | 3 ns to 8 ns |
-| Comparator strobe after phi1 falls | clkgen | 1.7 ns | 2.5 ns | 1.3 ns | 1 ns to 3 ns |
-| Comparator decision after the strobe | comparator | 2.0 ns | 2.7 ns | 2.5 ns | 4 ns |
-| Input-referred offset, 8 mismatch samples | int1_offset | 17.0 mV worst | - | - | 5 mV, not met |
+| Figure | Bench | Source | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Bitstream density, +0.3 FS DC, 256 cycles from reset | modulator | extracted | 0.3047 | 0.2969 | 0.3047 | 0.28 to 0.32 |
+| Power from VDD and VREF, last 128 cycles | modulator | extracted | 0.965 mW | - | - | 1.2 mW |
+| DAC of integrator 1 against the decision before, errors | modulator | extracted | 0 | 0 | 0 | 0 |
+| Integrator 1 opamp DC gain | int1_loop | extracted | 65.4 dB | 65.9 dB | 62.5 dB | 60 dB |
+| Integrator 1 phase margin, integrating / reset | int1_loop | extracted | 83 / 66 deg | 86 / 69 deg | 78 / 61 deg | 55 deg |
+| Integrator 2 opamp DC gain | int2_loop | extracted | 65.1 dB | 65.7 dB | 61.9 dB | 60 dB |
+| Integrator 2 phase margin, integrating / reset | int2_loop | extracted | 81 / 62 deg | 84 / 66 deg | 77 / 58 deg | 55 deg |
+| Sampler amplifier DC gain | sampler_loop | extracted | 64.9 dB | 65.6 dB | 61.5 dB | 60 dB |
+| Sampler phase margin, track / reset | sampler_loop | extracted | 73 / 67 deg | 76 / 73 deg | 71 / 63 deg | 55 deg |
+| Integrator 1 settling, 200 mV step to 0.2 mV | int1_step | extracted | - | 59.2 ns | - | 80 ns |
+| Integrator 1 settling at ss, 1.3 V, 70 C | int1_step | extracted | - | 67.8 ns | - | 80 ns (own row) |
+| Common mode within 10 mV after a 1 us supply ramp | cm_startup | extracted | 1.44 us | 1.15 us | 0.17 us | 2 us |
+| Sampler tracked level, 0 and +/-0.8 FS | sampler_track | extracted | 0.253 V to 0.654 V | 0.253 V to 0.654 V | 0.254 V to 0.653 V | 0.2 V to 0.7 V |
+| Sampler charge gain at +/-0.8 FS | sampler_track | extracted | 1.0018 | 1.0027 | 0.9973 | 0.995 to 1.005 |
+| Input-referred offset, 8 mismatch samples | int1_offset | extracted | 16.5 mV worst | - | - | 5 mV, not met |
+| In-band noise, input-referred, differential | noise | .noise estimate | 102.6 uV | 92.8 uV | 116.3 uV | |
+| Dynamic range from that noise and the ideal loop | noise | .noise estimate | 70.7 dB | 71.6 dB | 69.6 dB | 76 dB (own row), not met |
+| VICM from VREF | bias | schematic | 349.98 mV | 349.98 mV | 349.98 mV | 345 mV to 355 mV |
+| Clock non-overlap, phi1 to phi2 / phi2 to phi1 | clkgen | schematic | 4.3 / 4.4 ns | 6.2 / 6.3 ns | 3.4 / 3.5 ns | 3 ns to 8 ns |
+| Comparator strobe after phi1 falls | clkgen | schematic | 1.7 ns | 2.5 ns | 1.3 ns | 1 ns to 3 ns |
+| Comparator decision after the strobe | comparator | schematic | 2.0 ns | 2.7 ns | 2.5 ns | 4 ns |
 
-Integrator 1's real steps reach 350 mV. That step (`make step350`, outside sign-off, schematic)
-settled to 0.2 mV in 82 ns at ss_cold, against 36 ns for the 200 mV row. The offset row is not
-met: the sampler amplifier is not auto-zeroed and its input devices reach the input through the
-noise gain of 3.3. It stands in signoff/pending with its best figure. The clock generator,
-comparator, loop logic and bias cell have their own benches and rows in the same configuration.
+Integrator 1 drawn, from `signoff run signoff/int1_core.toml` on the GDS that `make layout`
+writes: 53,230 um2, DRC clean in the kit's KLayout deck and Magic's rules, LVS matched, and a
+planted layout fault (a via left out of the tail link) caught by LVS. Its settling rows are met
+on the extracted integrator, and they stay on the pending list only because the step bench also
+runs the sampler, integrator 2 and the digital blocks, which are not drawn.
 
-The error budget (`make budget`, scripts/budget.py) allots 54.6 uVrms of in-band noise at 70 C,
-which is 76.2 dB of dynamic range against a full-scale sine. That is a paper figure from .noise
-methods and the loop equations, not a simulation of this circuit.
+![Integrator 1 layout](doc/int1_core_layout.png)
+
+The offset row is not met. The sampler amplifier is not auto-zeroed, and its offset reaches the
+input through the noise gain of 3.3 (Input-referred offset over mismatch holds a 30-sample run).
+The dynamic range estimate is about 5 dB short, because the amplifiers' mirror devices add as much
+noise as their input pairs. Both stand in signoff/pending with their best figures and the attempts
+recorded in Design failures. The crossings of the supply, temperature and R and C ranges are in
+Crossings of the ranges, and the review of the first cut is the last table of the design review.
 
 ## Using it
 
 `make modulator` runs the whole modulator on transistors at tt and prints its density and power.
-`make test` runs the Python unit tests and then `signoff run` whole on each configuration in
-signoff/. Both install the Python packages they need (numpy and scipy) first.
+`make test` runs the Python unit tests, draws integrator 1 (`make layout`, Magic) and then runs
+`signoff run` whole on each configuration in signoff/. Both install the Python packages they need (numpy and scipy) first.
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
-ngspice and the SKY130 kit under $PDK_ROOT. signoff runs every bench at the three corners, draws
+ngspice, Magic, netgen and the SKY130 kit under $PDK_ROOT. signoff runs every bench at the three corners, draws
 the mismatch samples and judges each figure against the locked limits in
 signoff/nestle_sigma.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. A
 last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which
 holds every unmet row with its best figure and every part of the specification not built yet.
 `make test` fails on SIGNOFF FAIL or SIGNOFF ERROR.
+
+Longer runs stay out of CI: `make offset30` (30 mismatch samples), `make crossings` (the corner
+crossings in corners/crossings.toml), `make step350` (a 350 mV step at ss_cold) and `make budget`
+(the paper error budget). `make layout_png` draws doc/int1_core_layout.png from the GDS.
 
 | Folder | Contents |
 |---|---|
@@ -110,4 +126,6 @@ holds every unmet row with its best figure and every part of the specification n
 | scripts | the error budget and its inputs |
 | signoff | the sign-off configuration, locked limits and pending list |
 | tests | unit tests, their cases, and the planted faults |
-| doc | design review table and the record of design failures |
+| doc | design review, design failures, mismatch and crossing records, the layout picture |
+| layout | the Magic script that draws integrator 1 |
+| corners | the crossing corners, run outside sign-off |

@@ -121,3 +121,15 @@ Reaching 76 dB needs about half the noise voltage. With C_X/Cs1 near 3.3 that is
 integrator 1's Cc at the same bandwidth, so four times its input gm and current, about 0.7 mW
 more against the 1.2 mW row, or a redesign of the first stage (a larger Cs1 with the capacitor
 ratios scaled). The row stays pending and unmet with its best figure.
+
+## Wrong DAC decisions at ff, 1.5 V, 70 C with a longer non-overlap gap
+With the clock generator's delay inverters at L = 1.65 (gap 3.97 ns at ff_hot, against 3.41 ns
+at L = 1.5), the whole modulator at ff_hot read 15 DAC-order errors and a density of 0.352, both
+rows met before. It failed with integrator 1 extracted, as a schematic without its wire-load
+estimates (28 errors) and with them (10 errors). At L = 1.5 the extracted integrator gave 0 errors
+and 0.3047, and the schematic without wire-load estimates 1 error and 0.289. A trace of the failing run shows the reset-release flip-flop (the kit's dfrtp_1 clocked
+by PH1B, with D tied high and RESET_B high) dropping its output as PH1B falls, in 8 cycles of 256.
+That asserts RSTI, which clears latch L2 and both integrators for a cycle. How the longer gap
+brings this about is not understood yet. Fix: the delay inverters are back at L = 1.5, which gives
+0 errors and 0.3047 at every corner with the extracted integrator. The gap keeps 0.41 ns of margin
+at ff_hot, and the reset release needs a bench of its own that toggles PH1B at ff, 1.5 V, 70 C.
