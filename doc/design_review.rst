@@ -182,8 +182,8 @@ freeze once it is drawn. The figures name their runs, and the run folders are th
      - serious
      - A row of our own, int1_settling_extracted_hot, holds the extracted step at ss_cold moved to
        70 C to 80 ns. The extracted step settles in 59.2 ns at ss_cold and 67.8 ns at 70 C. The
-       crossings give 64.7 ns at ss, 1.3 V, 70 C and 71.4 ns at ff, 1.5 V, 70 C with high R and C,
-       on the schematic.
+       crossings give 67.8 ns at ss, 1.3 V, 70 C and 74.6 ns at ff, 1.5 V, 70 C with high R and C,
+       both on the extracted integrator.
      - int1_core configuration, int1_settling_extracted and int1_settling_extracted_hot; Crossings of
        the ranges.
    * - F4
