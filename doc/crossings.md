@@ -16,8 +16,7 @@ Each block ran its shortest bench at all four, and the whole modulator at the fi
 modulator, int1_step and the clock generator, comparator and logic benches ran on the design as
 it stands, with integrator 1 extracted. The loop, track, bias and noise benches ran before
 integrator 1 got its layout key, on its schematic without wire-load estimates, which is the
-netlist that the drawn block replaced. The table below is written by scripts/crossings_table.py
-from the runs' values.csv files (build/crossings).
+netlist that the drawn block replaced.
 
 Every row holds at every crossing except two. Integrator 2's reset-phase margin reads 54.98
 degrees at ss_cold_lowrc, 0.02 degrees under 55. The low R and C corner moves its Miller zero and
