@@ -5,7 +5,7 @@ CONFIG := signoff/nestle_sigma.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup modulator test unit signoff budget step350 offset30 crossings clean
+.PHONY: all setup modulator test unit signoff budget step350 offset30 crossings layout layout_png clean
 
 all: modulator
 
@@ -51,7 +51,6 @@ crossings:
 	signoff sim corners/crossings.toml modulator --corner ss_hot_lowv,ff_hot_lowv -j $(JOBS) \
 	  --out build/crossings/modulator
 
-.PHONY: layout layout_png
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # integrator 1 layout from the kit's generators; a failed script leaves no GDS

@@ -69,9 +69,10 @@ def estimate(phases, celsius, settings):
     int2 = []
     for configuration in (first["int2"], second["int2"]):
         caps = noise_decks.capacitances(configuration, "o1p")
-        int2.append((configuration.frozen_variance(), caps["total"] / caps["sampling"]))
-    caps2 = noise_decks.capacitances(first["int2"], "o1p")
-    at_u1 = noise.folded_input_variance(int2, osr) + 2.0 * noise.ktc_variance(celsius, caps2["sampling"], caps2["switched"]) / osr
+        int2.append((configuration.frozen_variance(), caps["total"] / caps["sampling"], caps))
+    caps2 = int2[0][2]
+    at_u1 = (noise.folded_input_variance([(v, s) for v, s, _ in int2], osr)
+             + 2.0 * noise.ktc_variance(celsius, caps2["sampling"], caps2["switched"]) / osr)
     int2_variance = at_u1 * noise.first_order_shaping(osr, loop.A1)
 
     # quantization of the ideal loop at -6 dBFS

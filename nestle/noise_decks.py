@@ -3,6 +3,7 @@
 import re
 import subprocess
 from dataclasses import dataclass, field
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
@@ -323,7 +324,7 @@ class Configuration:
     loop_gain: np.ndarray
     capacitors: list = field(default_factory=list)
 
-    @property
+    @cached_property
     def unity_gain_hz(self):
         return noise.unity_gain_frequency(self.frequency, self.loop_gain)
 
