@@ -5,7 +5,7 @@ CONFIG := signoff/nestle_sigma.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup modulator test unit signoff budget step350 offset30 crossings layout layout_png clean
+.PHONY: all setup modulator test unit signoff budget step350 offset30 crossings longruns layout layout_png clean
 
 all: modulator
 
@@ -50,6 +50,15 @@ crossings:
 	  int1_loop int2_loop int1_step noise --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/blocks
 	signoff sim corners/crossings.toml modulator --corner ss_hot_lowv,ff_hot_lowv -j $(JOBS) \
 	  --out build/crossings/modulator
+
+# the model at the three corners and at the crossings, then its level sweep, largest stable
+# input and overload recovery at the worst corner (doc/longer_runs.md and its two plots)
+longruns: setup
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/longruns/corners
+	-signoff sim corners/crossings.toml model --corner $(CROSSINGS) -j $(JOBS) --out build/longruns/crossings \
+	  2>&1 | tee build/longruns/crossings.log
+	$(PYTHON) scripts/model_runs.py build/longruns/corners/spec/model --crossings build/longruns/crossings.log \
+	  --source "make longruns" --work build/longruns/work
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

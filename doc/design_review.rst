@@ -201,3 +201,50 @@ freeze once it is drawn. The figures name their runs, and the run folders are th
      - lesser
      - Short reasons now sit beside their devices.
      - Reading circuits/comparator.spice and circuits/clkgen.spice.
+
+Review of the model and the logic
+---------------------------------
+
+The same reading was made of the real-number model, its characterisation, the SystemVerilog
+logic and its flow once they ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 36 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - M1
+     - With the modulator deck's 1 ns largest time step, ngspice resolves some comparator
+       decisions wrongly for inputs up to tens of mV (5 of 30 at ff_hot in a 30-cycle loop, up
+       to 41 mV). Time points every 50 ps through each strobe remove them.
+     - lesser
+     - The characterisation's comparator deck takes 50 ps steps through every strobe, and its
+       loop decks read each DAC's decision from the control lines, so a slip there does not bend
+       a fit. The whole-modulator deck keeps 1 ns, because the finer steps make it about three times longer, so its bit
+       pattern, and the agreement bench's bits_differ, carry such slips. Its density is judged
+       and met.
+     - model bench at every corner; agreement bench, density_gap row.
+   * - M2
+     - SFDR read from a 65536-sample record with noise picks a noise bin, not a spur (76.4 dB
+       to 79.5 dB over three seeds at tt, where the spurs lie 93.3 dB down).
+     - lesser
+     - sfdr_db is read from the same run with its noise samples off, and the noisy figure is
+       printed beside it as sfdr_with_noise_db.
+     - model bench, sfdr row; the planted sampler fault, which must fail it.
+   * - M3
+     - DAC2 applies the previous decision for the latch's gate-to-output delay after PH1 rises,
+       until L2 follows D. This holds for the kit-cell netlist and the RTL alike.
+     - lesser
+     - None. The glitch lasts well under 1 ns of a 90 ns phase and integrator 2 settles after it;
+       the transistor benches read the DAC in mid-phase.
+     - logic bench (transistors) and logic_bench (RTL), decision order in each phase.
+   * - M4
+     - L2 maps to a plain latch with a gated enable and an AND on D in the flow, not to the
+       resettable latch of the kit-cell netlist, because Yosys infers no latch with reset.
+     - lesser
+     - None. It behaves the same, and the flow times the gating check, which passes.
+     - flow bench, slack at the slow and fast corners.

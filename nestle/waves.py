@@ -45,6 +45,22 @@ def logic(levels, vdd):
     return np.where(levels > 0.8 * vdd, 1, np.where(levels < 0.2 * vdd, -1, 0))
 
 
+def decisions(data, vdd, period, first_phi1, cycles=256):
+    """Decisions y[k] (+1, -1, or 0 where D and DB are not at opposite rails) with the D and DB levels.
+
+    y[k] is read in the middle of phi1 of cycle k + 1, counted from the cycle whose phi1 starts at
+    first_phi1.
+    """
+    if period <= 0 or cycles < 2:
+        raise ValueError("the period must be positive and at least two cycles counted")
+    decide = first_phi1 + (np.arange(cycles) + 1.25) * period
+    d_levels = sample(data, "d", decide)
+    db_levels = sample(data, "db", decide)
+    d, db = logic(d_levels, vdd), logic(db_levels, vdd)
+    y = np.where((d != 0) & (db == -d), d, 0)
+    return y, d_levels, db_levels
+
+
 def modulator(data, vdd, period, first_phi1, cycles=256):
     """Density, decision order and decision levels of the whole-modulator run.
 
@@ -53,15 +69,9 @@ def modulator(data, vdd, period, first_phi1, cycles=256):
     integrator 1 applies in phi2 of cycle k is read from DAC1NB (low for +1) and DAC1PB (low for -1),
     and must equal y[k - 1], with y[-1] = -1 from reset.
     """
-    if period <= 0 or cycles < 2:
-        raise ValueError("the period must be positive and at least two cycles counted")
-    decide = first_phi1 + (np.arange(cycles) + 1.25) * period
+    y, d_levels, db_levels = decisions(data, vdd, period, first_phi1, cycles)
+    decided = y != 0
     applied_at = first_phi1 + (np.arange(cycles) + 0.75) * period
-    d_levels = sample(data, "d", decide)
-    db_levels = sample(data, "db", decide)
-    d, db = logic(d_levels, vdd), logic(db_levels, vdd)
-    decided = (d != 0) & (db == -d)
-    y = np.where(decided, d, 0)
     nb = logic(sample(data, "dac1nb", applied_at), vdd)
     pb = logic(sample(data, "dac1pb", applied_at), vdd)
     applied = np.where((nb == -1) & (pb == 1), 1, np.where((pb == -1) & (nb == 1), -1, 0))

@@ -56,10 +56,12 @@ simulates its extracted netlist, with the other blocks as hand-written schematic
 junction areas, wire-load estimates). The Source column says which: "extracted" for integrator 1
 drawn and the rest schematic, "schematic" for a bench without integrator 1, and ".noise estimate"
 for the noise bench, whose figures fold per-phase .noise runs of each sampling configuration and
-are not a periodic noise analysis. The corners are tt (1.4 V, 27 C), ss_cold (ss, 1.3 V, 0 C,
-high R and C) and ff_hot (ff, 1.5 V, 70 C, low R and C). A dash marks a corner at which the row
-is not held. The real-number model and the logic's RTL are not built yet, so no figure comes
-from the model.
+are not a periodic noise analysis. "Model" marks the real-number model, whose parameters the
+model bench fits at each corner from the same blocks and whose noise is sized from that .noise
+estimate; its figures come from `signoff sim signoff/nestle_sigma.toml model agreement --corner
+tt,ss_cold,ff_hot` on this tree. The corners are tt (1.4 V, 27 C), ss_cold (ss, 1.3 V, 0 C, high
+R and C) and ff_hot (ff, 1.5 V, 70 C, low R and C). A dash marks a corner at which the row is not
+held. The [datasheet](doc/datasheet.md) gives the same figures for the team that takes the IP.
 
 | Figure | Bench | Source | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -78,6 +80,14 @@ from the model.
 | Sampler tracked level, 0 and +/-0.8 FS | sampler_track | extracted | 0.253 V to 0.654 V | 0.253 V to 0.654 V | 0.254 V to 0.653 V | 0.2 V to 0.7 V |
 | Sampler charge gain at +/-0.8 FS | sampler_track | extracted | 1.0018 | 1.0027 | 0.9973 | 0.995 to 1.005 |
 | Input-referred offset, 8 mismatch samples | int1_offset | extracted | 16.5 mV worst | - | - | 5 mV, not met |
+| SNDR at -6 dBFS | model | model | 64.4 dB | 65.3 dB | 63.3 dB | 68 dB, not met |
+| Dynamic range, SNDR at -60 dBFS + 60 dB | model | model | 70.3 dB | 71.2 dB | 69.2 dB | 76 dB, not met |
+| SFDR at -6 dBFS, spurs without noise | model | model | 94.8 dB | 81.7 dB | 89.2 dB | 80 dB |
+| In-band noise and distortion at -60 dBFS | model | model | 106.1 uV | 96.6 uV | 120.6 uV | 35 uV (stretch) |
+| Density gap, model against transistors, 256 cycles at +0.3 FS | agreement | model, extracted | 0 | 0.0078 | 0 | 0.015 |
+| Logic bench failures / unknown outputs after reset | logic_bench | RTL, Icarus | 0 / 0 | - | - | 0 / 0 |
+| Logic worst slack, slow / fast Liberty, 5% derate | flow | routed, OpenROAD | 0.97 / 0.44 ns | - | - | 0 ns |
+| Logic routing and DRC violations | flow | routed, OpenROAD | 0 | - | - | 0 |
 | In-band noise, input-referred, differential | noise | .noise estimate | 102.6 uV | 92.8 uV | 116.3 uV | |
 | Dynamic range from that noise and the ideal loop | noise | .noise estimate | 70.7 dB | 71.6 dB | 69.6 dB | 76 dB (own row), not met |
 | VICM from VREF | bias | schematic | 349.98 mV | 349.98 mV | 349.98 mV | 345 mV to 355 mV |
@@ -93,6 +103,12 @@ runs the sampler, integrator 2 and the digital blocks, which are not drawn.
 
 ![Integrator 1 layout](doc/int1_core_layout.png)
 
+SNDR and dynamic range on the model are not met either. They are set by the same in-band noise as
+the dynamic-range estimate, so they stand in signoff/pending, out of reach within the power row,
+with the three attempts on that noise. SFDR is read from the model's -6 dBFS run without its noise
+samples, because with them the largest in-band bin of a 65536-sample record is a noise bin rather
+than a spur (Real-number model, Figures).
+
 The offset row is not met. The sampler amplifier is not auto-zeroed, and its offset reaches the
 input through the noise gain of 3.3 (Input-referred offset over mismatch holds a 30-sample run).
 The dynamic range estimate is about 5 dB short, because the amplifiers' mirror devices add as much
@@ -104,10 +120,11 @@ Crossings of the ranges, and the review of the first cut is the last table of th
 
 `make modulator` runs the whole modulator on transistors at tt and prints its density and power.
 `make test` runs the Python unit tests, draws integrator 1 (`make layout`, Magic) and then runs
-`signoff run` whole on each configuration in signoff/. Both install the Python packages they need (numpy and scipy) first.
+`signoff run` whole on each configuration in signoff/. Both install the Python packages they need (numpy, scipy and matplotlib) first.
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
-ngspice, Magic, netgen and the SKY130 kit under $PDK_ROOT. signoff runs every bench at the three corners, draws
+ngspice, Magic, netgen, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under
+$FLOW_HOME, and the SKY130 kit under $PDK_ROOT. signoff runs every bench at the three corners, draws
 the mismatch samples and judges each figure against the locked limits in
 signoff/nestle_sigma.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. A
 last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which
@@ -115,17 +132,22 @@ holds every unmet row with its best figure and every part of the specification n
 `make test` fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
 Longer runs stay out of CI: `make offset30` (30 mismatch samples), `make crossings` (the corner
-crossings in corners/crossings.toml), `make step350` (a 350 mV step at ss_cold) and `make budget`
-(the paper error budget). `make layout_png` draws doc/int1_core_layout.png from the GDS.
+crossings in corners/crossings.toml), `make step350` (a 350 mV step at ss_cold), `make longruns`
+(the model's SNDR against input level, largest stable input, overload recovery and the crossings,
+recorded in doc/longer_runs.md) and `make budget` (the paper error budget). `make layout_png` draws doc/int1_core_layout.png from the GDS.
 
 | Folder | Contents |
 |---|---|
 | circuits | one SPICE subcircuit a block, dsm_top wires them |
 | benches | ngspice decks and their post-processing scripts |
-| nestle | loop equations, spectrum, noise folding and waveform measurements |
-| scripts | the error budget and its inputs |
+| nestle | loop equations, spectrum, noise folding, waveform measurements, the characterisation and the model runner |
+| scripts | the error budget and its inputs, the crossings table, the longer model runs and the layout picture |
 | signoff | the sign-off configuration, locked limits and pending list |
 | tests | unit tests, their cases, and the planted faults |
-| doc | design review, design failures, mismatch and crossing records, the layout picture |
+| doc | datasheet, design review, design failures, the model, mismatch, crossing and longer-run records, plots |
 | layout | the Magic script that draws integrator 1 |
 | corners | the crossing corners, run outside sign-off |
+| rtl | the loop logic in SystemVerilog |
+| model | the real-number model, its clock and its run top, for Verilator |
+| tb | the logic's self-checking testbench and reset test, for Icarus |
+| flow | the OpenROAD flow script, its configuration and constraints |

@@ -133,3 +133,28 @@ That asserts RSTI, which clears latch L2 and both integrators for a cycle. How t
 brings this about is not understood yet. Fix: the delay inverters are back at L = 1.5, which gives
 0 errors and 0.3047 at every corner with the extracted integrator. The gap keeps 0.41 ns of margin
 at ff_hot, and the reset release needs a bench of its own that toggles PH1B at ff, 1.5 V, 70 C.
+
+## A false third harmonic in the model at ss_cold
+The first model run gave an SFDR of 79.3 dB at ss_cold with its largest spur at bin 39, the third
+harmonic, against 93 dB at tt and ff_hot. Setting each parameter to its ideal value in turn
+showed that integrator 1's integrating residue did it: -1.2e-3 at 0.05 FS steps and +1.9e-4 at
+0.2 FS, a table that bends the transfer of small steps. Cause: the nominal run's shortfall against
+the settled map also held a part in proportion to the state and a constant, which the table could
+only express as residues of the small steps divided by those steps. Fix: the residue fit carries a
+constant and a term in the state, and the latter moves integrator 1's leak to the nominal clock's
+(model bench, replayed on the same transistor runs: 81.7 dB at ss_cold).
+
+## Agreement bench stopped on a recovered operating point
+At ss_cold the agreement bench stopped on "Dynamic gmin stepping failed" in the modulator's log,
+although true gmin stepping completed right after it and the modulator bench itself passed. Cause:
+the bench checked the log with the noise bench's reader, which fails on every warning. Fix: it uses
+the characterisation's reader, which passes that warning only when a later stepping method
+completes.
+
+## Release cycle's DAC1 at ff, 1.5 V, 70 C with high R and C
+At this crossing the model bench stopped because, in its loop deck at the nominal clock,
+integrator 1's DAC applied +1 in phi2 of the release cycle, where L2 must still hold the reset
+decision of -1 (the same deck at twice the period was right). It looks like the reset-release
+hazard of Wrong DAC decisions at ff, 1.5 V, 70 C, but its cause has not been traced yet. Not
+mended. It is listed in Longer runs of the model, and the reset release needs a bench of its own
+across the crossings.
