@@ -248,3 +248,21 @@ logic and its flow once they ran.
      - lesser
      - None. It behaves the same, and the flow times the gating check, which passes.
      - flow bench, slack at the slow and fast corners.
+   * - M5
+     - The flow's constraints take the model clock's 5 ns gap between PH1 falling and PH2 rising,
+       and RSTI falls about 4.0 ns after PH1 falls at the slow Liberty corner (ss, -40 C, 1.28 V),
+       which leaves 0.97 ns. The clock generator's gap is 6.2 ns at ss_cold but 3.4 ns at ff_hot,
+       where RSTI falls after 0.7 ns. With a flat 3 ns gap the slow slack would be negative.
+     - lesser
+     - None yet. The slow Liberty corner pairs with the clock generator's widest gap, so the case
+       cannot occur on one die, but the constraints do not say so. Listed here until the flow
+       takes the gap of each corner.
+     - flow bench, slack_slow_ns.
+   * - M6
+     - The model leaves out two reset-phase effects. Integrator 2's own reset residue reaches
+       nothing in its equations, and a stage whose output has not settled back to its reset level
+       by the end of reset leaves its X node off by that residue, where its Cs samples.
+     - lesser
+     - None yet. The reset residues the characterisation reads are below 1e-4 of the step at every
+       corner, so the terms would be smaller than the fit's scatter. Listed here.
+     - model bench, int1_residue_reset and int2_residue_reset printed at every corner.

@@ -50,7 +50,7 @@ capacitive common-mode feedback pulls the integrator outputs back to 0.45 V.
 ## Results
 
 The figures below come from the sign-off runs of `make test` on this tree
-(`signoff run signoff/nestle_sigma.toml` and `signoff run signoff/int1_core.toml`, 2026-12-22).
+(`signoff run signoff/nestle_sigma.toml` and `signoff run signoff/int1_core.toml`, 2026-12-23).
 Integrator 1 is drawn (layout/int1_core.tcl) and every bench of the whole-circuit configuration
 simulates its extracted netlist, with the other blocks as hand-written schematics (kit devices,
 junction areas, wire-load estimates). The Source column says which: "extracted" for integrator 1
@@ -58,8 +58,7 @@ drawn and the rest schematic, "schematic" for a bench without integrator 1, and 
 for the noise bench, whose figures fold per-phase .noise runs of each sampling configuration and
 are not a periodic noise analysis. "Model" marks the real-number model, whose parameters the
 model bench fits at each corner from the same blocks and whose noise is sized from that .noise
-estimate; its figures come from `signoff sim signoff/nestle_sigma.toml model agreement --corner
-tt,ss_cold,ff_hot` on this tree. The corners are tt (1.4 V, 27 C), ss_cold (ss, 1.3 V, 0 C, high
+estimate; its figures come from the same sign-off run. The corners are tt (1.4 V, 27 C), ss_cold (ss, 1.3 V, 0 C, high
 R and C) and ff_hot (ff, 1.5 V, 70 C, low R and C). A dash marks a corner at which the row is not
 held. The [datasheet](doc/datasheet.md) gives the same figures for the team that takes the IP.
 

@@ -67,9 +67,11 @@ tree. The Source column says what was simulated. "Extracted" means integrator 1 
 extracted with the other blocks as schematics (kit devices, junction areas, wire-load
 estimates), "schematic" a bench without integrator 1, "model" the real-number model with its
 parameters fitted at that corner from the extracted and schematic blocks, and ".noise estimate"
-the folding of per-phase .noise runs, since ngspice has no periodic noise analysis. The model
-figures come from `signoff sim signoff/nestle_sigma.toml model agreement --corner tt,ss_cold,ff_hot`,
-the others from the sign-off run of `make test` (`signoff run signoff/nestle_sigma.toml`).
+the folding of per-phase .noise runs, since ngspice has no periodic noise analysis. Every figure in
+the table is that of the sign-off run of `make test` (`signoff run signoff/nestle_sigma.toml`),
+run by .ci/run on a clean clone, which gave the model figures of
+`signoff sim signoff/nestle_sigma.toml model agreement --corner tt,ss_cold,ff_hot` again to the
+last digit.
 The noise that the model adds is sized from the .noise estimate, so its SNDR and dynamic range
 are estimates too.
 
@@ -138,3 +140,8 @@ The microcontroller must remove it in the digital domain, after the decimation f
 The model is a sampled-data model. It carries each block's gain, curvature, settling, offset and
 noise as the transistor runs give them at each corner, but no mismatch, and the noise it adds is
 white. See Real-number model for the fits and their limits.
+
+At the crossing of ff, 1.5 V and 70 C with high R and C, the model's characterisation found
+integrator 1's DAC applying +1 in the release cycle after reset, where L2 must still hold -1. The
+cause is not traced yet (Design failures). The three sign-off corners and the other three
+crossings release correctly.
