@@ -263,6 +263,8 @@ logic and its flow once they ran.
        nothing in its equations, and a stage whose output has not settled back to its reset level
        by the end of reset leaves its X node off by that residue, where its Cs samples.
      - lesser
-     - None yet. The reset residues the characterisation reads are below 1e-4 of the step at every
-       corner, so the terms would be smaller than the fit's scatter. Listed here.
+     - None yet. The reset residues that the characterisation reads in the sign-off run are below
+       1e-4 of the step at every corner and node, except integrator 2's at 0.05 FS and 0.1 FS at
+       ff_hot (2.1e-4 and -1.4e-4), so the terms would be of the order of the fits' scatter.
+       Listed here.
      - model bench, int1_residue_reset and int2_residue_reset printed at every corner.
