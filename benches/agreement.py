@@ -81,16 +81,20 @@ def main():
         netlists = [Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"])]
         vdd = float(env["SIGNOFF_VDD"])
         process, log = start_transistors(folder, netlists, vdd)
+        # a failure on the model's side must not leave the transistor run going
         try:
             parameters = characterise.characterise(folder / "blocks", netlists, float(env["SIGNOFF_TEMP"]), vdd)
-        except BaseException:
-            process.kill()
-            raise
-        parameter_file = folder / "parameters.txt"
-        params.write(parameter_file, parameters, f"model parameters at {os.environ.get('SIGNOFF_CORNER', 'this corner')}")
-        binary = model.build(folder / "model")
-        bits = model.run(binary, parameter_file, folder / "model_run", samples=CYCLES, dc=INPUT_FS, noise=False)
-        figures = compare(finish_transistors(process, log, folder, vdd), bits)
+            parameter_file = folder / "parameters.txt"
+            params.write(parameter_file, parameters,
+                         f"model parameters at {os.environ.get('SIGNOFF_CORNER', 'this corner')}")
+            binary = model.build(folder / "model")
+            bits = model.run(binary, parameter_file, folder / "model_run", samples=CYCLES, dc=INPUT_FS, noise=False)
+            figures = compare(finish_transistors(process, log, folder, vdd), bits)
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
     except (AgreementError, bench.BenchError, characterise.CharacterisationError, model.ModelError,
             params.ParameterError, noise_decks.NoiseRunError, ValueError, OSError) as error:
         print(f"agreement: {error}", file=sys.stderr)

@@ -1,23 +1,14 @@
 #!/usr/bin/env python3
 """In-band input-referred noise and dynamic range of the modulator, from per-phase .noise runs."""
 
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from nestle import noise_decks  # noqa: E402
+from nestle import bench, noise_decks  # noqa: E402
 from nestle.noise_estimate import estimate  # noqa: E402
 from scripts import budget  # noqa: E402
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"]
-    missing = [n for n in names if not os.environ.get(n)]
-    if missing:
-        raise noise_decks.NoiseRunError(f"{', '.join(missing)} not set; run it through signoff sim")
-    return {n: os.environ[n] for n in names}
 
 
 def netlists(env):
@@ -35,13 +26,13 @@ def netlists(env):
 def main():
     notes = ["figures are .noise estimates of each sampling configuration, not a periodic noise analysis"]
     try:
-        env = environment()
+        env = bench.environment(["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"])
         files = netlists(env)
         folder = Path(env["SIGNOFF_DIR"])
         phases = {phase: noise_decks.run_phase(phase, folder, files) for phase in noise_decks.PHASES}
         settings = budget.read_inputs(budget.DEFAULT_INPUTS)["loop"]
         figures = estimate(phases, float(env["SIGNOFF_TEMP"]), settings)
-    except (noise_decks.NoiseRunError, budget.BudgetError, ValueError) as error:
+    except (bench.BenchError, noise_decks.NoiseRunError, budget.BudgetError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     for note in notes:
