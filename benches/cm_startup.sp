@@ -23,6 +23,9 @@ rrst vdd rst_n 100
 xdut vdd 0 inp inn vref ibias clk rst_n bit dsm_top
 cbit bit 0 20f
 
+* Gear integration, because the trapezoidal rule at 1 ns steps rings across the logic's
+* sub-ns edges and can flip a flip-flop (Design failures).
+.option method=gear
 .tran 0.5n 6u 0 1n
 .save v(xdut.ph1) v(xdut.ph2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 

@@ -33,6 +33,9 @@ cdcmp dcmp 0 5f
 cdbcmp dbcmp 0 5f
 cbit bit 0 20f
 
+* Gear integration, because the trapezoidal rule at 1 ns steps rings across the logic's
+* sub-ns edges and can flip a flip-flop (Design failures).
+.option method=gear
 .tran 0.5n {14.2*tclk} 0 1n
 .save v(o1p) v(o1n)
 

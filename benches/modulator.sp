@@ -25,6 +25,9 @@ xdut vdd 0 inp inn vref ibias clk rst_n bit dsm_top
 * output pin load
 cbit bit 0 20f
 
+* Gear integration, because the trapezoidal rule at 1 ns steps rings across the logic's
+* sub-ns edges and can flip a flip-flop (Design failures).
+.option method=gear
 .tran 0.5n {261.5*tclk} 0 1n
 .save v(vdd) v(xdut.d) v(xdut.db) v(xdut.dac1pb) v(xdut.dac1nb) i(vdd) i(vref)
 

@@ -35,6 +35,9 @@ xcmp vdd 0 vbp o2n o2p ph1 rsti dcmp dbcmp comparator
 cdcmp dcmp 0 5f
 cdbcmp dbcmp 0 5f
 
+* Gear integration, because the trapezoidal rule at 1 ns steps rings across the logic's
+* sub-ns edges and can flip a flip-flop (Design failures).
+.option method=gear
 .tran 0.5n {12.2*tclk} 0 1n
 .save v(tp) v(tn)
 

@@ -115,3 +115,66 @@ def common_mode_settling(data, vdd, ramp_end, target=0.45, window=0.05, toleranc
         start = times[bad[-1] + 1] if bad.size else times[0]
         worst = max(worst, start - ramp_end)
     return worst
+
+
+def crossings(data, name, vdd, rising, fraction=0.5):
+    """Times at which a waveform crosses fraction * vdd upwards (rising) or downwards, interpolated."""
+    time, level = data["time"], data[name] - fraction * vdd
+    above = level > 0
+    at = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+    return time[at] - level[at] * (time[at + 1] - time[at]) / (level[at + 1] - level[at])
+
+
+def reset_release(data, vdd):
+    """Cycles in which RSTI or latch L2 moves when it must not, around and after the reset release.
+
+    The release cycle is the one whose phi1 ends first after RST_N rises. RSTI must be high when
+    RST_N rises, fall once between that fall of PH1 and the next rise of PH2, and stay low. L2 must
+    be low when RST_N rises and hold through the release cycle, and from then on it may move only
+    while PH1 is above 10% of the supply, because the latch opens before PH1 reaches mid-supply.
+    A cycle starts at a rise of PH1 through mid-supply; each cycle with a fault counts once.
+    """
+    rst_rise = crossings(data, "rst_n", vdd, True)
+    if rst_rise.size == 0:
+        raise ValueError("RST_N never rises")
+    ph1_rise = crossings(data, "ph1", vdd, True)
+    ph1_fall = crossings(data, "ph1", vdd, False)
+    release = ph1_fall[ph1_fall > rst_rise[0]]
+    if release.size < 2:
+        raise ValueError("the record holds fewer than two falls of PH1 after RST_N rises")
+    release = release[0]
+    ph2_rise = crossings(data, "ph2", vdd, True)
+    ph2_rise = ph2_rise[ph2_rise > release]
+    if ph2_rise.size == 0:
+        raise ValueError("PH2 never rises after the release")
+
+    def cycle(times):
+        return set(np.searchsorted(ph1_rise, times, side="right").tolist())
+
+    faults = set()
+    start = sample(data, "rsti", [rst_rise[0]])[0] < vdd / 2
+    start |= sample(data, "l2", [rst_rise[0]])[0] > vdd / 2
+    if start:
+        faults |= cycle([rst_rise[0]])
+
+    rsti_moves = np.sort(np.concatenate((crossings(data, "rsti", vdd, True), crossings(data, "rsti", vdd, False))))
+    rsti_moves = rsti_moves[rsti_moves > rst_rise[0]]
+    rsti_fall = crossings(data, "rsti", vdd, False)
+    rsti_fall = rsti_fall[(rsti_fall > release) & (rsti_fall < ph2_rise[0])]
+    if rsti_fall.size == 1:
+        rsti_moves = rsti_moves[rsti_moves != rsti_fall[0]]
+    else:
+        faults |= cycle([release])
+    faults |= cycle(rsti_moves)
+
+    l2_moves = np.concatenate((crossings(data, "l2", vdd, True), crossings(data, "l2", vdd, False)))
+    l2_moves = l2_moves[l2_moves > rst_rise[0]]
+    open_rise = crossings(data, "ph1", vdd, True, 0.1)
+    open_fall = crossings(data, "ph1", vdd, False, 0.1)
+    opened = np.searchsorted(open_rise, l2_moves, side="right") - 1
+    start = open_rise[np.clip(opened, 0, None)]
+    end = np.append(open_fall, np.inf)[np.searchsorted(open_fall, start, side="left")]
+    allowed = (opened >= 0) & (start >= release) & (l2_moves <= end)
+    faults |= cycle(l2_moves[~allowed])
+
+    return {"errors": len(faults), "cycles": int(np.count_nonzero(ph1_rise > rst_rise[0]))}

@@ -1,3 +1,6 @@
+import os
+import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -130,3 +133,99 @@ class CommonMode(unittest.TestCase):
     def test_too_short_record_fails(self):
         with self.assertRaisesRegex(ValueError, "fewer than 6"):
             waves.common_mode_settling(startup(0.2e-6, 0.2e-6, stop=1.5e-6), VDD, 1e-6)
+
+
+def release(cycles=12, step=0.05e-9, l2_moves=(), rsti_moves=(), rsti_fall=None, l2_captures=False):
+    """Phases, RST_N, RSTI and L2 of a clean reset release, with faults added where asked.
+
+    RST_N rises at 4.75 T, so phi1 of cycle 5 ends the release. l2_moves are extra toggles of L2
+    and rsti_moves extra toggles of RSTI (times in s); rsti_fall moves RSTI's one fall.
+    """
+    time = np.arange(0, cycles * PERIOD, step)
+
+    def pulses(starts, stops):
+        level = np.zeros_like(time)
+        for start, stop in zip(starts, stops):
+            level += np.interp(time, [start, start + 0.5e-9, stop, stop + 0.5e-9], [0, VDD, VDD, 0], left=0, right=0)
+        return level
+
+    k = np.arange(cycles)
+    ph1_up, ph1_down = k * PERIOD + 5e-9, k * PERIOD + PERIOD / 2 - 2e-9
+    ph1 = pulses(ph1_up, ph1_down)
+    ph2 = pulses(k * PERIOD + PERIOD / 2 + 2e-9, (k + 1) * PERIOD - 4e-9)
+    rst_n = np.interp(time, [4.75 * PERIOD, 4.75 * PERIOD + 1e-9], [0, VDD])
+    fall = ph1_down[5] + 1.5e-9 if rsti_fall is None else rsti_fall
+    rsti = np.interp(time, [fall, fall + 0.5e-9], [VDD, 0])
+
+    def toggle(level, at):
+        flips = np.zeros(time.size, dtype=int)
+        for moment in at:
+            flips += time >= moment
+        return np.where(flips % 2 == 1, VDD - level, level)
+
+    # L2 takes a new decision 0.5 ns into each phi1 from cycle 6 on: 1, 0, 1, 1, 0, ...
+    pattern = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0]
+    l2 = np.zeros_like(time)
+    for cycle in range(6, cycles):
+        l2 = np.where(time >= ph1_up[cycle] + 0.5e-9, VDD * pattern[cycle - 6], l2)
+    if l2_captures:
+        l2 = np.where((time > ph1_down[5] + 1e-9) & (time < ph1_up[6]), VDD, l2)
+    return {"time": time, "ph1": ph1, "ph2": ph2, "rst_n": rst_n, "rsti": toggle(rsti, rsti_moves), "l2": toggle(l2, l2_moves)}
+
+
+class ResetRelease(unittest.TestCase):
+    def test_clean_release(self):
+        result = waves.reset_release(release(), VDD)
+        self.assertEqual(result, {"errors": 0, "cycles": 7})
+
+    def test_latch_moving_after_phi1_counts_each_cycle(self):
+        after_phi1 = [8 * PERIOD + PERIOD / 2 + 1e-9, 10 * PERIOD + PERIOD / 2 + 1e-9]
+        self.assertEqual(waves.reset_release(release(l2_moves=after_phi1), VDD)["errors"], 2)
+
+    def test_latch_moving_in_phi2_and_back_counts_once(self):
+        in_phi2 = [9 * PERIOD + 0.6 * PERIOD, 9 * PERIOD + 0.7 * PERIOD]
+        self.assertEqual(waves.reset_release(release(l2_moves=in_phi2), VDD)["errors"], 1)
+
+    def test_latch_taking_a_decision_in_the_release_cycle(self):
+        self.assertEqual(waves.reset_release(release(l2_captures=True), VDD)["errors"], 1)
+
+    def test_reset_glitch(self):
+        glitch = [7 * PERIOD + 6e-9, 7 * PERIOD + 7e-9]
+        self.assertEqual(waves.reset_release(release(rsti_moves=glitch), VDD)["errors"], 1)
+
+    def test_reset_released_on_the_wrong_edge(self):
+        early = release(rsti_fall=5 * PERIOD + 5e-9)
+        late = release(rsti_fall=5 * PERIOD + PERIOD / 2 + 3e-9)
+        for case in (early, late):
+            with self.subTest():
+                self.assertEqual(waves.reset_release(case, VDD)["errors"], 1)
+
+    def test_swapped_phases_show(self):
+        data = release()
+        data["ph1"], data["ph2"] = data["ph2"], data["ph1"]
+        self.assertGreater(waves.reset_release(data, VDD)["errors"], 3)
+
+    def test_reset_never_released_fails(self):
+        data = release()
+        data["rst_n"] = np.zeros_like(data["time"])
+        with self.assertRaisesRegex(ValueError, "RST_N never rises"):
+            waves.reset_release(data, VDD)
+
+    def test_short_record_fails(self):
+        with self.assertRaisesRegex(ValueError, "fewer than two falls"):
+            waves.reset_release(release(cycles=6), VDD)
+
+    def test_post_script_reads_its_file_and_checks_the_length(self):
+        names = ("ph1", "ph2", "rst_n", "rsti", "l2")
+        script = Path(__file__).resolve().parents[1] / "benches" / "reset_release_post.py"
+        with tempfile.TemporaryDirectory() as folder:
+            write(Path(folder) / "reset_release.dat", release(step=0.2e-9), names)
+            env = {**os.environ, "SIGNOFF_DIR": folder, "SIGNOFF_VDD": str(VDD)}
+            done = subprocess.run([sys.executable, str(script), "--cycles", "7"], env=env, capture_output=True, text=True)
+            self.assertEqual(done.returncode, 0, done.stderr)
+            self.assertEqual(done.stdout.split("\n")[:2], ["errors = 0", "cycles = 7"])
+            short = subprocess.run([sys.executable, str(script), "--cycles", "64"], env=env, capture_output=True, text=True)
+            self.assertNotEqual(short.returncode, 0)
+            write(Path(folder) / "reset_release.dat", release(step=0.2e-9), names[:-1])
+            garbled = subprocess.run([sys.executable, str(script), "--cycles", "7"], env=env, capture_output=True, text=True)
+            self.assertIn("no column for l2", garbled.stderr)

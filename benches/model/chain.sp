@@ -25,6 +25,9 @@ xdut vdd 0 inp inn vref ibias clk rst_n bit dsm_top
 * output pin load
 cbit bit 0 20f
 
+* Gear integration, because the trapezoidal rule at 1 ns steps rings across the logic's
+* sub-ns edges and can flip a flip-flop (Design failures).
+.option method=gear
 .tran {{step}} {{stop}} 0 {{max_step}}
 .save v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.tp) v(xdut.tn) v(xdut.ph1) v(xdut.ph2)
 + v(xdut.dac1pb) v(xdut.dac1nb) v(xdut.dac2pb) v(xdut.dac2nb) v(xdut.d)

@@ -35,6 +35,9 @@ cbit bit 0 20f
 vsteps steps 0 pwl({{strobe_steps}})
 rsteps steps 0 1k
 
+* Gear integration, because the trapezoidal rule at 1 ns steps rings across the logic's
+* sub-ns edges and can flip a flip-flop (Design failures).
+.option method=gear
 .tran 0.5n {{stop}} 0 1n
 .save v(phc) v(d) v(db) v(o2n) v(o2p)
 
