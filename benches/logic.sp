@@ -36,7 +36,7 @@ xc2p vicm dp2 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 xl2n dn2 dac2nb vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xl2nn dn2 dac2nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc2n vicm dn2 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
-* 16 switch gates on RSTI, the comparator's reset gates on RSTC
+* RSTI loaded well beyond the eight reset switches that it drives, RSTC with the comparator's reset gates
 xgrsti vicm rsti vicm 0 sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=23.2 pd=330 ps=330
 xgrstc 0 rstc 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cbit bit 0 20f

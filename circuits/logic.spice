@@ -6,7 +6,7 @@
 xtie VSS VSS VDD VDD hi tielo sky130_fd_sc_hd__conb_1
 xrel1 PH1B hi RST_N VSS VSS VDD VDD run1 sky130_fd_sc_hd__dfrtp_1
 xrel2 PH1 run1 RST_N VSS VSS VDD VDD run2 sky130_fd_sc_hd__dfrtp_1
-* 16 switch gates, about 0.3 pF
+* the integrators' eight reset switches and their route, well under 0.3 pF
 xrsti run1 VSS VSS VDD VDD RSTI sky130_fd_sc_hd__inv_4
 xrstc run2 VSS VSS VDD VDD RSTC sky130_fd_sc_hd__inv_2
 

@@ -6,20 +6,22 @@ set period 195.3125
 set half [expr {$period / 2}]
 
 # phases
-# PH1 is high from 1 ns to T/2 - 2 ns and PH2 from T/2 + 3 ns to T - 4 ns, as in the model's
-# clock, and PH1B is the complement of PH1. The transistor clock generator leaves longer gaps than
-# these 5 ns at the slow corner and shorter ones only at the fast corner, where the logic is fast.
+# PH1 is high from 1 ns to T/2 - 2 ns, PH1B is its complement, and PH2 fills the rest of the
+# period less a non-overlap gap at each end. The flow itself works at the 3 ns minimum gap. The
+# corner slack report (slack.tcl) sets each Liberty corner's own gap before it reads this file.
+if {![info exists gap]} { set gap 3.0 }
 create_clock -name CLK -period $period -waveform [list 0 $half] [get_ports CLK]
 create_clock -name PH1 -period $period -waveform [list 1 [expr {$half - 2}]] [get_ports PH1]
 create_clock -name PH1B -period $period -waveform [list [expr {$half - 2}] [expr {$period + 1}]] [get_ports PH1B]
-create_clock -name PH2 -period $period -waveform [list [expr {$half + 3}] [expr {$period - 4}]] [get_ports PH2]
+create_clock -name PH2 -period $period -waveform [list [expr {$half - 2 + $gap}] [expr {$period + 1 - $gap}]] [get_ports PH2]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
-# RSTI drives the 16 integrator reset switches, RSTC the comparator's reset gates.
+# RSTI drives the eight reset switches of both integrators and the route to them, well inside
+# 0.34 pF, and RSTC the comparator's reset gates.
 set_load 0.34 [get_ports RSTI]
 set_load 0.02 [get_ports {RSTC DAC1PB DAC1NB DAC2PB DAC2NB BIT}]
 
@@ -41,7 +43,7 @@ set_false_path -hold -from [get_ports RST_N]
 # before PH2 rises. Only the fall of RSTI is timed against PH2, because run1's D is tied high
 # and RSTI rises only through RST_N, which has its own bound above.
 set settle 10.0
-set_output_delay -clock PH2 -clock_fall -max [expr {$half - 7 - $settle}] [get_ports {DAC1PB DAC1NB}]
+set_output_delay -clock PH2 -clock_fall -max [expr {$half + 3 - 2*$gap - $settle}] [get_ports {DAC1PB DAC1NB}]
 set_output_delay -clock PH1 -clock_fall -max [expr {$half - 3 - $settle}] [get_ports {DAC2PB DAC2NB RSTC}]
 set_output_delay -clock PH2 -max -fall 0 [get_ports RSTI]
 
