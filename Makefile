@@ -67,9 +67,10 @@ gap165: layout
 	cd $(GAP165) && signoff sim signoff/nestle_sigma.toml modulator --corner ff_hot -j $(JOBS) --out build/modulator
 
 # the model at the three corners and at the crossings, then its level sweep, largest stable
-# input and overload recovery at the worst corner (doc/longer_runs.md and its two plots)
+# input and overload recovery at the worst corner (doc/longer_runs.md and its two plots); a
+# missed row does not stop the record, and model_runs.py fails on a missing parameter file
 longruns: setup layout
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/longruns/corners
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/longruns/corners
 	-signoff sim corners/crossings.toml model --corner $(CROSSINGS) -j $(JOBS) --out build/longruns/crossings \
 	  2>&1 | tee build/longruns/crossings.log
 	$(PYTHON) scripts/model_runs.py build/longruns/corners/spec/model --crossings build/longruns/crossings.log \

@@ -190,9 +190,9 @@ freeze once it is drawn. The figures name their runs, and the run folders are th
      - Thin margins on met rows: sampler gain 61.5 dB at ff_hot, integrator 2's reset-phase
        margin 58.0 degrees at ff_hot, phi1-to-phi2 gap 3.41 ns at ff_hot.
      - lesser
-     - None kept. Delay inverters at L = 1.65 gave a 3.97 ns gap at ff_hot, but the whole
-       modulator then took wrong DAC decisions there (Design failures), so they are back at
-       L = 1.5 and 3.41 ns. The gain and margin rows were left as they are. The crossings show
+     - None kept. Delay inverters at L = 1.65 gave a 3.97 ns gap at ff_hot, and the whole
+       modulator then took wrong DAC decisions there. That was the simulator's trapezoidal
+       ringing (R5 below), and both lengths now work, so the inverters stay at L = 1.5 and 3.41 ns. The gain and margin rows were left as they are. The crossings show
        integrator 2's reset-phase margin at 54.98 degrees at ss, 0 C, 1.3 V with low R and C, just
        under 55, and this case is listed there.
      - clkgen, sampler_loop and int2_loop at every corner; Crossings of the ranges.
@@ -254,9 +254,8 @@ logic and its flow once they ran.
        which leaves 0.97 ns. The clock generator's gap is 6.2 ns at ss_cold but 3.4 ns at ff_hot,
        where RSTI falls after 0.7 ns. With a flat 3 ns gap the slow slack would be negative.
      - lesser
-     - None yet. The slow Liberty corner pairs with the clock generator's widest gap, so the case
-       cannot occur on one die, but the constraints do not say so. Listed here until the flow
-       takes the gap of each corner.
+     - The slack report now times each Liberty corner at the clock generator's gap for the
+       matching transistor corner (R7 below).
      - flow bench, slack_slow_ns.
    * - M6
      - The model leaves out two reset-phase effects. Integrator 2's own reset residue reaches
@@ -268,3 +267,127 @@ logic and its flow once they ran.
        ff_hot (2.1e-4 and -1.4e-4), so the terms would be of the order of the fits' scatter.
        Listed here.
      - model bench, int1_residue_reset and int2_residue_reset printed at every corner.
+
+Review of the sign-off run
+--------------------------
+
+The sign-off run of the whole design was read once more as a designer would read it. R3, R4, R5
+and R7 are repairs. R1, R2, R6 and R8 concern the front end's noise and offset, which the plan in
+Noise, as built and as planned now (architecture) takes up, and NR1 to NR5 are the faults that a
+review of that plan found in it, each fixed in the plan and held by a row that exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 36 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - In the .noise spectra of the sign-off run, the NMOS mirror loads M3 and M4 give 45% to 48%
+       of the frozen noise of the sampler in track and of integrator 1 in both phases, 2.5 times
+       the input pair's share. They sit in weak inversion near 0.5 V with about twice the pair's gm.
+     - serious
+     - Not fixed yet. The plan lowers the loads' noise per microamp within the ff_hot headroom,
+       narrows the sampler's track bandwidth and moves Cs1 toward 2 pF.
+     - noise bench (noise_uvrms, dr_estimate) at every corner; the model's sndr and dr rows.
+   * - R2
+     - A load with twice the pair's gm refers its own threshold mismatch to the input at twice
+       its size, and the sampler's noise gain of 3.3 multiplies its amplifier's offset by 2.3.
+     - serious
+     - Not fixed yet. Current sinks at the summing nodes met the offset (3.28 mV) and failed only
+       because their bias started late, which is a start-up task.
+     - int1_offset (8 samples) and cm_startup.
+   * - R3
+     - ``make modulator`` in a new clone stops with "there is no file
+       build/layout/int1_core.gds", because it simulates integrator 1's layout without drawing it.
+     - serious
+     - ``make modulator`` draws integrator 1 first, as do the longer runs on the same configuration.
+     - ``make modulator`` and ``make test`` in a new clone with an empty HOME (.ci/run).
+   * - R4
+     - int1_core's two settling rows stood pending with 'tool:' reasons, but signoff holds a row
+       on extracted netlists only when every block of its bench is drawn, and the step bench
+       ran the whole chain.
+     - serious
+     - The analog configuration's step bench holds integrator 1 alone. Its sampling capacitors
+       are driven through 400 Ohm (the sampler's output impedance in reset near integrator 1's
+       18 MHz crossover), its outputs carry integrator 2's sampling units, and the phases, DAC
+       controls, RSTI and VICM come from sources with 1 ns edges. VBP comes from a kit PMOS diode
+       fed by 10 uA. The whole-chain step stays in the models configuration.
+     - ``signoff run signoff/int1_core.toml`` (int1_settling_extracted and
+       int1_settling_extracted_hot on the extracted netlist).
+   * - R5
+     - The reset-release flip-flop dropped its output as PH1B fell in some cycles at ff_hot with
+       a 3.97 ns gap, which cleared both integrators for a cycle. Integrator 1's DAC applied +1 in
+       the release cycle at ff, 1.5 V, 70 C with high R and C. Neither cause was traced, and the
+       gap went back to the length at which the fault did not show.
+     - serious
+     - Traced to the trapezoidal rule at 1 ns steps, which took one 0.36 ns step across the whole
+       clock edge inside the cell and landed the slave node on the wrong side (Design failures).
+       Every deck that runs the logic at 1 ns steps uses Gear integration. A reset-release bench
+       runs the clock generator, comparator and logic at 0.2 ns steps and counts the cycles in
+       which RSTI or L2 moves when it must not.
+     - reset_release row at every corner; the crossings and the delay inverters at L = 1.65
+       (``make gap165``), both in Reset release.
+   * - R6
+     - The model's SNDR moves with the noise seed. With 102.6 uV of noise the ideal loop reads
+       64.4, 65.6 and 64.0 dB at -6 dBFS for seeds 1, 2 and 3, so 1 dB of margin on sndr or dr
+       is inside the spread.
+     - lesser
+     - Not fixed yet. The plan aims at 45 uV (about 78 dB at tt) rather than 48 uV, and the
+       spread over three seeds at the worst corner is to be recorded.
+     - model bench, sndr and dr rows.
+   * - R7
+     - The flow's constraints took a 5 ns gap, while the clock generator gives 3.4 ns at ff_hot,
+       so the slack rows did not judge real timing.
+     - lesser
+     - The flow works at the 3 ns minimum gap, and the slack report times each Liberty corner at
+       the clock generator's gap for the matching transistor corner, 6.2 ns for the slow one
+       (ss_cold) and 3.4 ns for the fast one (ff_hot). With 3 ns at both corners the flow bench read
+       -1.04 ns at the slow corner (a run while designing),
+       because RSTI falls about 4 ns after PH1 at ss, -40 C, 1.28 V into the generous 0.34 pF
+       load, and no die has that logic with the fast corner's gap.
+     - flow bench, slack_slow_ns and slack_fast_ns.
+   * - R8
+     - Integrator 2's reset-phase margin reads 54.98 degrees at ss, 1.3 V, 0 C with low R and C.
+     - lesser
+     - Not fixed yet. It is mended when integrator 2 is next changed for power or noise.
+     - int2_loop at the crossings (Crossings of the ranges).
+   * - NR1
+     - Headroom. A first-stage load at a quarter of today's gm spends about 0.25 V more at the
+       first stage's output, and at ff_hot the pair has 0.26 V of Vds in all, so the gain rows
+       fall below 60 dB (the 14 um by 4 um sampler mirror already showed it).
+     - serious
+     - The plan budgets a load near the pair's own noise, names the pair's gm/Id and the voltage
+       plan as levers, and asks for the X switches' overdrive and the tails' Vds at ss_cold if
+       the voltage plan moves.
+     - int1_gain, sampler_gain and int2_gain at ff_hot and at ff_hot_lowv.
+   * - NR2
+     - Charge balance. With Cs1 = 2 pF, Cdac1 = 1 pF and the level shift left at 0.27 pF the
+       common-mode charge settles O1 near 0.33 V and O2 near 0.24 V, and scaling CL with Cs1
+       takes node B to -0.10 V.
+     - serious
+     - CL is sized from Ccm (VOCM - VICM) = Cs1 (0.1 V) + CL VREF - Cdac1 VREF / 2.
+     - cm_settled, cm_startup and the density rows.
+   * - NR3
+     - Start-up. With Ci1 at 8 pF and Ccm unchanged each cycle leaves 0.87 of the common-mode
+       error, so cm_startup takes about 2.7 us at tt.
+     - serious
+     - Ccm grows with Ci1 (about 0.3 of it), or the correction moves off X with its own
+       start-up run.
+     - cm_startup at every corner.
+   * - NR4
+     - Reset-phase margin. In reset Cs1 and Cdac1 add 1.5 pF to integrator 1's load, and
+       int1_pm_reset (61.1 degrees at ff_hot) would fall toward 25 to 45 degrees.
+     - serious
+     - Integrator 1's second stage is sized for the new reset load, about 130 uA a half.
+     - int1_pm_reset at every corner.
+   * - NR5
+     - Power. The plan took 40 uA from the comparator, whose switched tail averages under
+       1 uA, and its current table did not add up.
+     - lesser
+     - The comparator credit is dropped, the spending moves to integrator 1's second stage, and
+       the plan states about 1.17 mW against 1.2 mW.
+     - power at tt.

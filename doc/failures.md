@@ -125,14 +125,27 @@ ratios scaled). The row stays pending and unmet with its best figure.
 ## Wrong DAC decisions at ff, 1.5 V, 70 C with a longer non-overlap gap
 With the clock generator's delay inverters at L = 1.65 (gap 3.97 ns at ff_hot, against 3.41 ns
 at L = 1.5), the whole modulator at ff_hot read 15 DAC-order errors and a density of 0.352, both
-rows met before. It failed with integrator 1 extracted, as a schematic without its wire-load
-estimates (28 errors) and with them (10 errors). At L = 1.5 the extracted integrator gave 0 errors
-and 0.3047, and the schematic without wire-load estimates 1 error and 0.289. A trace of the failing run shows the reset-release flip-flop (the kit's dfrtp_1 clocked
-by PH1B, with D tied high and RESET_B high) dropping its output as PH1B falls, in 8 cycles of 256.
-That asserts RSTI, which clears latch L2 and both integrators for a cycle. How the longer gap
-brings this about is not understood yet. Fix: the delay inverters are back at L = 1.5, which gives
-0 errors and 0.3047 at every corner with the extracted integrator. The gap keeps 0.41 ns of margin
-at ff_hot, and the reset release needs a bench of its own that toggles PH1B at ff, 1.5 V, 70 C.
+rows met before. The reset-release flip-flop (the kit's dfrtp_1 clocked by PH1B, D tied high,
+RESET_B high) dropped its output as PH1B fell in 15 cycles of 256, which asserted RSTI and cleared
+latch L2 and both integrators for a cycle.
+
+Cause: the simulator, not the circuit. The modulator deck ran the trapezoidal rule with a 1 ns
+largest step. A trace of the cell's inner nodes at one failing edge (ff_hot, L = 1.65, integrator 1 extracted)
+shows a single 0.36 ns step across the whole fall of PH1B. Within it the clock buffer inside the
+cell swung rail to rail, the slave node fell from 1.5 V to 0.15 V while the master still held
+1.5 V, and the keeper then latched the wrong level. With D high and RESET_B high there is no
+path that pulls the slave low, and every node rang afterwards with the alternating sign of
+trapezoidal ringing. The gap only moved the edge to another point of the step sequence, so
+L = 1.5 hid the fault rather than mending it. The same run with Gear integration gave 0 errors
+and 0.3047, and the reset-release bench, which steps at 0.2 ns at most, gave 0 errors at both
+lengths. The trapezoidal rule with a 0.2 ns largest step had not finished the modulator run after
+the bench's 20 minutes, so finer steps are no fix for the long decks.
+
+Fix: every deck that runs the clock generator or the logic at 1 ns steps (modulator, cm_startup,
+int1_offset, sampler_track and the model's block decks) uses Gear integration, and the
+reset_release bench, a row of our own at every corner, counts the cycles in which RSTI or L2
+moves when it must not. The delay inverters stay at L = 1.5. The record of both lengths is in
+Reset release.
 
 ## A false third harmonic in the model at ss_cold
 The first model run gave an SFDR of 79.3 dB at ss_cold with its largest spur at bin 39, the third
@@ -154,7 +167,9 @@ completes.
 ## Release cycle's DAC1 at ff, 1.5 V, 70 C with high R and C
 At this crossing the model bench stopped because, in its loop deck at the nominal clock,
 integrator 1's DAC applied +1 in phi2 of the release cycle, where L2 must still hold the reset
-decision of -1 (the same deck at twice the period was right). It looks like the reset-release
-hazard of Wrong DAC decisions at ff, 1.5 V, 70 C, but its cause has not been traced yet. Not
-mended. It is listed in Longer runs of the model, and the reset release needs a bench of its own
-across the crossings.
+decision of -1 (the same deck at twice the period was right). Cause: most likely the same
+trapezoidal ringing as in Wrong DAC decisions at ff, 1.5 V, 70 C, since this deck too steps at
+1 ns through the logic. The failing edge was not traced again, so the cause rests on two runs.
+With Gear integration in the model's block decks the model bench ran through at this crossing
+(signoff sim corners/crossings.toml model --corner ff_hot_highrc), and the reset-release bench,
+at 0.2 ns steps, reads 0 errors there with the circuit unchanged.
