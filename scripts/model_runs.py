@@ -97,16 +97,27 @@ def largest_stable_dc(binary, parameter_file, folder, samples=8192):
     return largest, rows
 
 
-def recovery(binary, parameter_file, folder, burst):
-    """Cycles after a DC burst until both states stay inside the range they had before it."""
+def back_in_range(states, limit, start, hold=256):
+    """Cycles after start until every state stays within limit for hold cycles, or None if never.
+
+    Single later samples just outside the limit are the tail of the states' spread, not a failed
+    recovery, so they do not count.
+    """
+    inside = np.all(np.abs(states[start:]) <= limit, axis=1)
+    runs = np.convolve(inside.astype(int), np.ones(hold, dtype=int), mode="valid")
+    found = np.flatnonzero(runs == hold)
+    return int(found[0]) if found.size else None
+
+
+def recovery(binary, parameter_file, folder, burst, limit):
+    """Cycles after a DC burst until both states are back inside limit, the largest state in the
+    burst, and the largest state from then to the end of the run."""
     _, states = run_states(binary, parameter_file, folder, RECOVERY_SAMPLES, 10 ** (-6 / 20), burst=burst)
-    before = np.abs(states[1024:BURST_START]).max(axis=0) * 1.05
-    after = states[BURST_START + BURST_CYCLES:]
-    outside = np.flatnonzero(np.any(np.abs(after) > before, axis=1))
-    peak = float(np.abs(states[BURST_START:BURST_START + BURST_CYCLES]).max())
-    if outside.size and outside[-1] >= after.shape[0] - 64:
-        return None, peak
-    return (int(outside[-1]) + 1 if outside.size else 0), peak
+    end = BURST_START + BURST_CYCLES
+    peak = float(np.abs(states[BURST_START:end]).max())
+    cycles = back_in_range(states, limit, end)
+    later = float(np.abs(states[end + cycles:]).max()) if cycles is not None else None
+    return cycles, peak, later
 
 
 def crossings(log):
@@ -180,7 +191,11 @@ def main(argv=None):
         levels = level_sweep(binary, path, work)
         largest, stable_rows = largest_stable(binary, path, work)
         largest_dc, dc_rows = largest_stable_dc(binary, path, work)
-        bursts = {burst: recovery(binary, path, work, burst) for burst in BURSTS_FS}
+        # The range without the burst spans whole periods of the tone, which the samples before
+        # the burst do not.
+        _, clean = run_states(binary, path, work, RECOVERY_SAMPLES, 10 ** (-6 / 20))
+        limit = np.abs(clean[1024:]).max(axis=0) * 1.05
+        bursts = {burst: recovery(binary, path, work, burst, limit) for burst in BURSTS_FS}
         spectrum_bits = model.run(binary, path, work, model.SAMPLES, amplitude=10 ** (-6 / 20))
         crossing, failed = crossings(args.crossings) if args.crossings else ({}, {})
         plot(levels, spectrum_bits, worst, doc)
@@ -233,13 +248,15 @@ def main(argv=None):
         "## Recovery from an overload burst",
         "",
         f"A -6 dBFS sine runs, and input samples {BURST_START} to {BURST_START + BURST_CYCLES - 1} are replaced",
-        "by a DC burst. Recovery is the count of cycles after the burst until both states stay inside",
-        "the range they had before it (plus 5%).",
+        "by a DC burst. Recovery is the count of cycles after the burst until both states stay for 256",
+        f"cycles inside the range that the same sine gives without the burst over samples 1024 to {RECOVERY_SAMPLES - 1}",
+        "(plus 5%). The last column is the largest state from then to the end of the run.",
         "",
-        "| Burst (FS) | Largest state in the burst (FS) | Recovery (cycles) |",
-        "|---|---|---|",
+        "| Burst (FS) | Largest state in the burst (FS) | Recovery (cycles) | Largest state after it (FS) |",
+        "|---|---|---|---|",
     ]
-    lines += [f"| {b:.2f} | {p:.2f} | {r if r is not None else 'not recovered'} |" for b, (r, p) in bursts.items()]
+    lines += [f"| {b:.2f} | {p:.2f} | {r} | {q:.2f} |" if r is not None else f"| {b:.2f} | {p:.2f} | not recovered | - |"
+              for b, (r, p, q) in bursts.items()]
     if crossing or failed:
         lines += ["", "## Model at the crossings", "",
                   f"From the output of `signoff sim corners/crossings.toml model` ({args.crossings}).", "",
