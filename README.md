@@ -96,9 +96,11 @@ held. The [datasheet](doc/datasheet.md) gives the same figures for the team that
 
 Integrator 1 drawn, from `signoff run signoff/int1_core.toml` on the GDS that `make layout`
 writes: 53,230 um2, DRC clean in the kit's KLayout deck and Magic's rules, LVS matched, and a
-planted layout fault (a via left out of the tail link) caught by LVS. Its settling rows are met
-on the extracted integrator, and they stay on the pending list only because the step bench also
-runs the sampler, integrator 2 and the digital blocks, which are not drawn.
+planted layout fault (a via left out of the tail link) caught by LVS. That configuration's step
+bench (benches/int1_alone_step.sp) holds the extracted integrator alone. Its sampling capacitors
+are driven with the sampler's waveform through 400 Ohm, near the sampler's output impedance at
+integrator 1's crossover, and its outputs carry integrator 2's sampling capacitors. Its two
+settling rows are judged on the extracted netlist, and the run ends in SIGNOFF PASS.
 
 ![Integrator 1 layout](doc/int1_core_layout.png)
 
@@ -117,9 +119,10 @@ Crossings of the ranges, and the review of the first cut is the last table of th
 
 ## Using it
 
-`make modulator` runs the whole modulator on transistors at tt and prints its density and power.
-`make test` runs the Python unit tests, draws integrator 1 (`make layout`, Magic) and then runs
-`signoff run` whole on each configuration in signoff/. Both install the Python packages they need (numpy, scipy and matplotlib) first.
+`make modulator` draws integrator 1 (`make layout`, Magic) and runs the whole modulator on
+transistors at tt, printing its density and power. `make test` runs the Python unit tests, draws
+integrator 1 and then runs `signoff run` whole on each configuration in signoff/. Both install the
+Python packages they need (numpy, scipy and matplotlib) first, and both work in a new clone.
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
 ngspice, Magic, netgen, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under
@@ -131,7 +134,8 @@ holds every unmet row with its best figure and every part of the specification n
 `make test` fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
 Longer runs stay out of CI: `make offset30` (30 mismatch samples), `make crossings` (the corner
-crossings in corners/crossings.toml), `make step350` (a 350 mV step at ss_cold), `make longruns`
+crossings in corners/crossings.toml), `make gap165` (the clock generator's delay inverters at
+L = 1.65 in a copy of the tree, recorded in Reset release), `make step350` (a 350 mV step at ss_cold), `make longruns`
 (the model's SNDR against input level, largest stable input, overload recovery and the crossings,
 recorded in doc/longer_runs.md) and `make budget` (the paper error budget). `make layout_png` draws doc/int1_core_layout.png from the GDS.
 

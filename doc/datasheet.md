@@ -99,16 +99,24 @@ are estimates too.
 A dash marks a corner at which the row is not held. The corners are defined under Operating
 conditions.
 
+## Reset release
+
+After RST_N rises, RSTI falls at the first fall of PH1, before PH2 rises, and L2 holds y = -1
+through that cycle. The reset-release bench (clock generator, comparator and logic on
+transistors) reads no cycle in which RSTI or L2 moves when it must not, over 65 cycles at every
+sign-off corner and at the four crossings of the ranges (Reset release).
+
 ## Largest stable input and overload
 
 The largest stable input comes from the model at ff_hot, the worst corner by SNDR (Longer runs of
 the model, `make longruns`). A sine stays in range up to 0.96 FS, where both integrator states
 stay within 2 FS and the SNDR within 6 dB of its 1 dB-a-dB rise from -6 dBFS. A DC input is
 converted up to 0.87 FS (+/-0.435 V differential), where the states reach 1.98 FS, and at 0.88 FS
-they pass 2 FS. The SNDR peaks near -5 dBFS (64.3 dB) and falls to 50.6 dB at 0 dBFS.
+they pass 2 FS. The SNDR peaks near -5 dBFS (64.4 dB) and falls to 47.8 dB at 0 dBFS.
 
 After an overload burst of 1024 cycles at 0.85 FS, 0.90 FS or 0.95 FS DC inside a -6 dBFS sine,
-both states were back inside their earlier range within one cycle of the burst's end. The
+both states were back inside the range of the same sine without the burst within 4 cycles of the
+burst's end, and stayed within 0.68 FS for the rest of the run. The
 microcontroller should still keep a DC input within 0.87 FS.
 
 ## Curves
@@ -140,8 +148,3 @@ The microcontroller must remove it in the digital domain, after the decimation f
 The model is a sampled-data model. It carries each block's gain, curvature, settling, offset and
 noise as the transistor runs give them at each corner, but no mismatch, and the noise it adds is
 white. See Real-number model for the fits and their limits.
-
-At the crossing of ff, 1.5 V and 70 C with high R and C, the model's characterisation found
-integrator 1's DAC applying +1 in the release cycle after reset, where L2 must still hold -1. The
-cause is not traced yet (Design failures). The three sign-off corners and the other three
-crossings release correctly.
