@@ -152,9 +152,8 @@ def reset_release(data, vdd):
         return set(np.searchsorted(ph1_rise, times, side="right").tolist())
 
     faults = set()
-    start = sample(data, "rsti", [rst_rise[0]])[0] < vdd / 2
-    start |= sample(data, "l2", [rst_rise[0]])[0] > vdd / 2
-    if start:
+    held = sample(data, "rsti", [rst_rise[0]])[0] > vdd / 2 and sample(data, "l2", [rst_rise[0]])[0] < vdd / 2
+    if not held:
         faults |= cycle([rst_rise[0]])
 
     rsti_moves = np.sort(np.concatenate((crossings(data, "rsti", vdd, True), crossings(data, "rsti", vdd, False))))
@@ -172,9 +171,9 @@ def reset_release(data, vdd):
     open_rise = crossings(data, "ph1", vdd, True, 0.1)
     open_fall = crossings(data, "ph1", vdd, False, 0.1)
     opened = np.searchsorted(open_rise, l2_moves, side="right") - 1
-    start = open_rise[np.clip(opened, 0, None)]
-    end = np.append(open_fall, np.inf)[np.searchsorted(open_fall, start, side="left")]
-    allowed = (opened >= 0) & (start >= release) & (l2_moves <= end)
+    opening = open_rise[np.clip(opened, 0, None)]
+    closing = np.append(open_fall, np.inf)[np.searchsorted(open_fall, opening, side="left")]
+    allowed = (opened >= 0) & (opening >= release) & (l2_moves <= closing)
     faults |= cycle(l2_moves[~allowed])
 
     return {"errors": len(faults), "cycles": int(np.count_nonzero(ph1_rise > rst_rise[0]))}

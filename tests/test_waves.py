@@ -200,6 +200,12 @@ class ResetRelease(unittest.TestCase):
             with self.subTest():
                 self.assertEqual(waves.reset_release(case, VDD)["errors"], 1)
 
+    def test_reset_not_held_when_rst_n_rises(self):
+        # counted at RST_N's rise in cycle 4, and again for the missing fall in cycle 5
+        data = release()
+        data["rsti"] = np.zeros_like(data["time"])
+        self.assertEqual(waves.reset_release(data, VDD)["errors"], 2)
+
     def test_swapped_phases_show(self):
         data = release()
         data["ph1"], data["ph2"] = data["ph2"], data["ph1"]
