@@ -1,8 +1,9 @@
 nestle-sigma whole modulator on transistors, +0.3 FS DC from reset
 * RST_N rises in phi2 of cycle 4; cycle 5 is the release cycle, and its phi1 starts at 5 T.
 * The post script reads y[k] in phi1 of cycle 6 + k for k = 0..255 and the DAC of every phi2.
-* CPU time, one thread: 25.5 cycles at ss_cold took 53 s, so the 261.5 cycles here take about
-* 9 min there; the whole run at tt took 463 s. The bench's time limit is 20 min.
+* CPU time, one thread, with Gear integration: 605 s at ss_cold and 630 s at ff_hot, about a
+* quarter more than the trapezoidal rule. The bench's time limit of 30 min leaves room for a
+* loaded machine, where sign-off runs the agreement and model benches' decks beside it.
 .include ../circuits/dsm_top.spice
 .param vdd=1.4
 .param tclk=195.3125n

@@ -93,7 +93,8 @@ First review
      - The CPU estimate for the whole-circuit transient was a guess.
      - lesser
      - 25.5 cycles took 53 s of one thread at ss_cold, so the whole 261.5 cycles take about
-       9 minutes there. The bench's limit is 20 minutes.
+       9 minutes there. With Gear integration (R5) the whole run takes 605 s there, and the
+       bench's limit is 30 minutes for a loaded machine.
      - The timing is recorded beside the modulator bench.
    * - DR13
      - Plan text: the newest-decision slip, the one-count difference, the loop benches' operating
