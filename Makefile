@@ -4,6 +4,10 @@ PYTHON ?= python3
 CONFIG := signoff/nestle_sigma.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
+# signoff counts each bench run as one job and starts them in the order of the rows. The model and
+# agreement runs are the longest and come late in that order, so with one job a core the last of
+# them started only when an earlier long run ended; half again as many jobs starts them all early.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 .PHONY: all setup modulator test unit signoff budget step350 offset30 crossings gap165 longruns layout layout_png clean
 
@@ -26,7 +30,7 @@ signoff:
 	@mkdir -p build
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config -j $(JOBS) 2>&1 | tee build/$$(basename $$config .toml).log; \
+	  signoff run $$config -j $(SIGNOFF_JOBS) 2>&1 | tee build/$$(basename $$config .toml).log; \
 	  last=$$(tail -n 1 build/$$(basename $$config .toml).log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config: $$last"; exit 1;; esac; \
 	done
