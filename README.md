@@ -49,8 +49,8 @@ capacitive common-mode feedback pulls the integrator outputs back to 0.45 V.
 
 ## Results
 
-The figures below come from the sign-off runs of `make test` on this tree
-(`signoff run signoff/nestle_sigma.toml` and `signoff run signoff/int1_core.toml`, 2026-12-23).
+The figures below come from the sign-off runs of `make test` by .ci/run on a clean clone of this
+tree (`signoff run signoff/nestle_sigma.toml` and `signoff run signoff/int1_core.toml`, 2026-12-23).
 Integrator 1 is drawn (layout/int1_core.tcl) and every bench of the whole-circuit configuration
 simulates its extracted netlist, with the other blocks as hand-written schematics (kit devices,
 junction areas, wire-load estimates). The Source column says which: "extracted" for integrator 1
@@ -64,7 +64,7 @@ held. The [datasheet](doc/datasheet.md) gives the same figures for the team that
 
 | Figure | Bench | Source | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Bitstream density, +0.3 FS DC, 256 cycles from reset | modulator | extracted | 0.3047 | 0.2969 | 0.3047 | 0.28 to 0.32 |
+| Bitstream density, +0.3 FS DC, 256 cycles from reset | modulator | extracted | 0.3047 | 0.3047 | 0.3047 | 0.28 to 0.32 |
 | Power from VDD and VREF, last 128 cycles | modulator | extracted | 0.965 mW | - | - | 1.2 mW |
 | DAC of integrator 1 against the decision before, errors | modulator | extracted | 0 | 0 | 0 | 0 |
 | Integrator 1 opamp DC gain | int1_loop | extracted | 65.4 dB | 65.9 dB | 62.5 dB | 60 dB |
@@ -73,19 +73,20 @@ held. The [datasheet](doc/datasheet.md) gives the same figures for the team that
 | Integrator 2 phase margin, integrating / reset | int2_loop | extracted | 81 / 62 deg | 84 / 66 deg | 77 / 58 deg | 55 deg |
 | Sampler amplifier DC gain | sampler_loop | extracted | 64.9 dB | 65.6 dB | 61.5 dB | 60 dB |
 | Sampler phase margin, track / reset | sampler_loop | extracted | 73 / 67 deg | 76 / 73 deg | 71 / 63 deg | 55 deg |
-| Integrator 1 settling, 200 mV step to 0.2 mV | int1_step | extracted | - | 59.2 ns | - | 80 ns |
-| Integrator 1 settling at ss, 1.3 V, 70 C | int1_step | extracted | - | 67.8 ns | - | 80 ns (own row) |
+| Integrator 1 settling, 200 mV step to 0.2 mV, whole chain | int1_step | extracted | - | 59.2 ns | - | 80 ns |
+| The same, integrator 1 alone (int1_core configuration) | int1_step | extracted | - | 58.6 ns | - | 80 ns |
+| The same at ss, 1.3 V, 70 C, integrator 1 alone | int1_step | extracted | - | 67.0 ns | - | 80 ns (own row) |
 | Common mode within 10 mV after a 1 us supply ramp | cm_startup | extracted | 1.44 us | 1.15 us | 0.17 us | 2 us |
 | Sampler tracked level, 0 and +/-0.8 FS | sampler_track | extracted | 0.253 V to 0.654 V | 0.253 V to 0.654 V | 0.254 V to 0.653 V | 0.2 V to 0.7 V |
 | Sampler charge gain at +/-0.8 FS | sampler_track | extracted | 1.0018 | 1.0027 | 0.9973 | 0.995 to 1.005 |
 | Input-referred offset, 8 mismatch samples | int1_offset | extracted | 16.5 mV worst | - | - | 5 mV, not met |
-| SNDR at -6 dBFS | model | model | 64.4 dB | 65.3 dB | 63.3 dB | 68 dB, not met |
-| Dynamic range, SNDR at -60 dBFS + 60 dB | model | model | 70.3 dB | 71.2 dB | 69.2 dB | 76 dB, not met |
-| SFDR at -6 dBFS, spurs without noise | model | model | 94.8 dB | 81.7 dB | 89.2 dB | 80 dB |
-| In-band noise and distortion at -60 dBFS | model | model | 106.1 uV | 96.6 uV | 120.6 uV | 35 uV (stretch) |
-| Density gap, model against transistors, 256 cycles at +0.3 FS | agreement | model, extracted | 0 | 0.0078 | 0 | 0.015 |
+| SNDR at -6 dBFS | model | model | 64.4 dB | 65.3 dB | 63.4 dB | 68 dB, not met |
+| Dynamic range, SNDR at -60 dBFS + 60 dB | model | model | 70.3 dB | 71.1 dB | 69.2 dB | 76 dB, not met |
+| SFDR at -6 dBFS, spurs without noise | model | model | 93.6 dB | 82.4 dB | 95.5 dB | 80 dB |
+| In-band noise and distortion at -60 dBFS | model | model | 106.5 uV | 97.7 uV | 119.6 uV | 35 uV (stretch) |
+| Density gap, model against transistors, 256 cycles at +0.3 FS | agreement | model, extracted | 0 | 0 | 0 | 0.015 |
 | Logic bench failures / unknown outputs after reset | logic_bench | RTL, Icarus | 0 / 0 | - | - | 0 / 0 |
-| Logic worst slack, slow / fast Liberty, 5% derate | flow | routed, OpenROAD | 0.97 / 0.44 ns | - | - | 0 ns |
+| Logic worst slack, slow / fast Liberty, 5% derate, each at its corner's gap | flow | routed, OpenROAD | 1.33 / 0.22 ns | - | - | 0 ns |
 | Logic routing and DRC violations | flow | routed, OpenROAD | 0 | - | - | 0 |
 | In-band noise, input-referred, differential | noise | .noise estimate | 102.6 uV | 92.8 uV | 116.3 uV | |
 | Dynamic range from that noise and the ideal loop | noise | .noise estimate | 70.7 dB | 71.6 dB | 69.6 dB | 76 dB (own row), not met |
@@ -93,6 +94,7 @@ held. The [datasheet](doc/datasheet.md) gives the same figures for the team that
 | Clock non-overlap, phi1 to phi2 / phi2 to phi1 | clkgen | schematic | 4.3 / 4.4 ns | 6.2 / 6.3 ns | 3.4 / 3.5 ns | 3 ns to 8 ns |
 | Comparator strobe after phi1 falls | clkgen | schematic | 1.7 ns | 2.5 ns | 1.3 ns | 1 ns to 3 ns |
 | Comparator decision after the strobe | comparator | schematic | 2.0 ns | 2.7 ns | 2.5 ns | 4 ns |
+| Cycles in which RSTI or L2 moves when it must not, 65 cycles | reset_release | schematic | 0 | 0 | 0 | 0 (own row) |
 
 Integrator 1 drawn, from `signoff run signoff/int1_core.toml` on the GDS that `make layout`
 writes: 53,230 um2, DRC clean in the kit's KLayout deck and Magic's rules, LVS matched, and a

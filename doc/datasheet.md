@@ -68,25 +68,23 @@ extracted with the other blocks as schematics (kit devices, junction areas, wire
 estimates), "schematic" a bench without integrator 1, "model" the real-number model with its
 parameters fitted at that corner from the extracted and schematic blocks, and ".noise estimate"
 the folding of per-phase .noise runs, since ngspice has no periodic noise analysis. Every figure in
-the table is that of the sign-off run of `make test` (`signoff run signoff/nestle_sigma.toml`),
-run by .ci/run on a clean clone, which gave the model figures of
-`signoff sim signoff/nestle_sigma.toml model agreement --corner tt,ss_cold,ff_hot` again to the
-last digit.
+the table is that of the sign-off run of `make test` (`signoff run signoff/nestle_sigma.toml` and,
+for integrator 1 alone, `signoff run signoff/int1_core.toml`), run by .ci/run on a clean clone.
 The noise that the model adds is sized from the .noise estimate, so its SNDR and dynamic range
 are estimates too.
 
 | Parameter | Bench | Source | tt | ss_cold | ff_hot | Specification |
 |---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 1015.625 Hz, 20 kHz band | model | model | 64.4 dB | 65.3 dB | 63.3 dB | 68 dB, not met |
-| Dynamic range (SNDR at -60 dBFS + 60 dB) | model | model | 70.3 dB | 71.2 dB | 69.2 dB | 76 dB, not met |
-| SFDR, -6 dBFS, spurs without noise | model | model | 94.8 dB | 81.7 dB | 89.2 dB | 80 dB |
-| In-band noise and distortion at -60 dBFS, input-referred | model | model | 106.1 uVrms | 96.6 uVrms | 120.6 uVrms | 35 uVrms (stretch) |
+| SNDR, -6 dBFS, 1015.625 Hz, 20 kHz band | model | model | 64.4 dB | 65.3 dB | 63.4 dB | 68 dB, not met |
+| Dynamic range (SNDR at -60 dBFS + 60 dB) | model | model | 70.3 dB | 71.1 dB | 69.2 dB | 76 dB, not met |
+| SFDR, -6 dBFS, spurs without noise | model | model | 93.6 dB | 82.4 dB | 95.5 dB | 80 dB |
+| In-band noise and distortion at -60 dBFS, input-referred | model | model | 106.5 uVrms | 97.7 uVrms | 119.6 uVrms | 35 uVrms (stretch) |
 | In-band noise, input-referred, differential | noise | .noise estimate | 102.6 uVrms | 92.8 uVrms | 116.3 uVrms | |
-| Bitstream density at +0.3 FS, 256 cycles from reset | modulator | extracted | 0.3047 | 0.2969 | 0.3047 | 0.28 to 0.32 |
-| Density, model against transistors, same 256 cycles | agreement | model and extracted | 0 | 0.0078 | 0 | 0.015 |
+| Bitstream density at +0.3 FS, 256 cycles from reset | modulator | extracted | 0.3047 | 0.3047 | 0.3047 | 0.28 to 0.32 |
+| Density, model against transistors, same 256 cycles | agreement | model and extracted | 0 | 0 | 0 | 0.015 |
 | Power from VDD and VREF | modulator | extracted | 0.965 mW | - | - | 1.2 mW |
 | Input-referred offset, 8 mismatch samples | int1_offset | extracted | 2.9 mV to 16.5 mV | - | - | 5 mV, not met |
-| Integrator 1 settling, 200 mV step to 0.2 mV | int1_step | extracted | - | 59.2 ns | - | 80 ns |
+| Integrator 1 settling, 200 mV step to 0.2 mV, whole chain / integrator 1 alone | int1_step | extracted | - | 59.2 / 58.6 ns | - | 80 ns |
 | Common mode settled after a 1 us supply ramp | cm_startup | extracted | 1.44 us | 1.15 us | 0.17 us | 2 us |
 | Smallest opamp DC gain (sampler) | sampler_loop | extracted | 64.9 dB | 65.6 dB | 61.5 dB | 60 dB |
 | Smallest phase margin (integrator 2, reset phase) | int2_loop | extracted | 62.5 deg | 66.4 deg | 58.1 deg | 55 deg |
@@ -94,7 +92,8 @@ are estimates too.
 | Clock non-overlap, smaller of the two | clkgen | schematic | 4.3 ns | 6.2 ns | 3.4 ns | 3 ns to 8 ns |
 | Comparator decision after the strobe | comparator | schematic | 2.0 ns | 2.7 ns | 2.5 ns | 4 ns |
 | Logic bench failures, unknown outputs after reset | logic_bench | RTL (Icarus) | 0, 0 | - | - | 0, 0 |
-| Logic worst slack, slow / fast Liberty, 5% derate | flow | routed layout (OpenROAD) | 0.97 / 0.44 ns | - | - | 0 ns |
+| Logic worst slack, slow / fast Liberty, 5% derate, each at its corner's gap | flow | routed layout (OpenROAD) | 1.33 / 0.22 ns | - | - | 0 ns |
+| Cycles in which RSTI or L2 moves when it must not | reset_release | schematic | 0 | 0 | 0 | 0 |
 
 A dash marks a corner at which the row is not held. The corners are defined under Operating
 conditions.
