@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 # them started only when an earlier long run ended; half again as many jobs starts them all early.
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
-.PHONY: all setup modulator test unit signoff budget step350 offset30 crossings gap165 longruns layout layout_png clean
+.PHONY: all setup modulator test unit signoff budget step350 offset30 crossings gap165 longruns seeds layout layout_png clean
 
 all: modulator
 
@@ -79,6 +79,13 @@ longruns: setup layout
 	  2>&1 | tee build/longruns/crossings.log
 	$(PYTHON) scripts/model_runs.py build/longruns/corners/spec/model --crossings build/longruns/crossings.log \
 	  --source "make longruns" --work build/longruns/work
+
+# the model at the worst corner for SNDR (ff_hot in every sign-off run so far) with three noise
+# seeds, recorded in doc/model_seeds.md
+seeds: setup layout
+	signoff sim $(CONFIG) model --corner ff_hot -j $(JOBS) --out build/seeds/corner
+	$(PYTHON) scripts/model_seeds.py build/seeds/corner/spec/model --corner ff_hot --source "make seeds" \
+	  --work build/seeds/work
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -115,18 +115,20 @@ def run(binary, params_path, folder, samples, amplitude=None, tone_bin=TONE_BIN,
     return 2.0 * bits - 1.0
 
 
-def figures(binary, params_path, folder):
+def figures(binary, params_path, folder, seed=1):
     """sndr_db at -6 dBFS, dr_db (SNDR at -60 dBFS + 60 dB) and noise_uvrms at -60 dBFS, with noise on;
     sfdr_db at -6 dBFS with the noise samples off, and sfdr_with_noise_db with them on.
+    seed draws the noise samples of the runs with noise.
 
     At 65536 samples the largest in-band bin of a record with noise is a noise bin whenever the
     spurs lie below it, so the spurs are read from the same run without its noise samples.
     """
     full_scale_v = params.read(params_path)["full_scale_v"]
     amplitude = 10 ** (SIGNAL_DBFS / 20)
-    large = run(binary, params_path, folder, SAMPLES, amplitude=amplitude, tone_bin=TONE_BIN)
+    large = run(binary, params_path, folder, SAMPLES, amplitude=amplitude, tone_bin=TONE_BIN, seed=seed)
     silent = run(binary, params_path, folder, SAMPLES, amplitude=amplitude, tone_bin=TONE_BIN, noise=False)
-    small = run(binary, params_path, folder, SAMPLES, amplitude=10 ** (SMALL_DBFS / 20), tone_bin=TONE_BIN)
+    small = run(binary, params_path, folder, SAMPLES, amplitude=10 ** (SMALL_DBFS / 20), tone_bin=TONE_BIN,
+                seed=seed)
     at_signal = spectrum.analyse_bits(large, TONE_BIN)
     spurs = spectrum.analyse_bits(silent, TONE_BIN)
     at_small = spectrum.analyse_bits(small, TONE_BIN)
