@@ -21,6 +21,12 @@ PHASES = {
 # top-level nets of the chain in the templates: frozen node and the net its sampling capacitor faces
 FROZEN_NODES = {"sampler": ("tp", None), "int1": ("xint1.xp", "tp"), "int2": ("xint2.xp", "o1p")}
 
+# output of the half whose frozen node is walked
+OUTPUTS = {"int1": "o1p", "int2": "o2p"}
+
+# bias lines, fixed for the walk like the nets the deck's sources hold
+BIAS_NETS = ("vicm", "vref", "vbp")
+
 # In integration the tail of the input pair follows about half the gate's move, so the gate
 # charge seen from X is cgg less half of cgs and cgb.
 TAIL_FOLLOWS = 0.5
@@ -60,6 +66,20 @@ class Element:
     path: str
     model: str
     nodes: list
+    value: str = None
+
+    @property
+    def transistor(self):
+        return "fet" in self.model and len(self.nodes) == 4
+
+    @property
+    def channel(self):
+        return (self.nodes[0], self.nodes[2])
+
+    def across(self, node):
+        """The channel's other end from node."""
+        drain, source = self.channel
+        return source if drain == node else drain
 
 
 # netlists
@@ -128,7 +148,8 @@ def flatten(subckts, top):
                 else:
                     leaves.append(Element(path, model, nodes))
             elif name[0] in "cr":
-                leaves.append(Element(prefix + name, name[0], [resolve(n) for n in words[1:3]]))
+                value = words[3] if len(words) > 3 else None
+                leaves.append(Element(prefix + name, name[0], [resolve(n) for n in words[1:3]], value))
 
     walk(top, "", lambda node: "0" if node in ("0", "gnd") else node, 0)
     return leaves
@@ -152,6 +173,83 @@ def node_capacitors(leaves, node):
             device = f"@m.{element.path}.m{element.model}"
             found.append((device, "gate", None))
     return [(f"cap_{i}", expression, kind, far) for i, (expression, kind, far) in enumerate(found)]
+
+
+def held_levels(top):
+    """Nets that the deck's sources hold against ground: "high" at VDD, "low" at 0, else the value."""
+    levels = {"0": "low"}
+    for words in top:
+        if not words[0].startswith("v") or len(words) < 3 or words[2] not in ("0", "gnd"):
+            continue
+        values = [w for w in words[3:] if w != "dc"]
+        value = values[0] if values else "0"
+        if value in ("{vdd}", "vdd"):
+            levels[words[1]] = "high"
+            continue
+        try:
+            levels[words[1]] = "low" if float(value) == 0 else value
+        except ValueError:
+            levels[words[1]] = value
+    return levels
+
+
+def conducts(element, levels):
+    gate = element.nodes[1]
+    level = levels.get(gate)
+    if level not in ("high", "low"):
+        held = "not held by the deck" if level is None else f"held at {level}, neither 0 nor VDD"
+        raise NoiseRunError(f"{element.path}: its gate {gate} is {held}, so it is neither open nor closed")
+    if "nfet" in element.model:
+        return level == "high"
+    if "pfet" in element.model:
+        return level == "low"
+    raise NoiseRunError(f"{element.path}: {element.model} is neither an nfet nor a pfet")
+
+
+def island_capacitors(leaves, node, output, levels):
+    """Capacitance of the island that node forms through the switches the deck holds closed.
+
+    The walk goes from node through every transistor whose channel touches the island and whose
+    gate sits at a held level (an nfet at VDD, a pfet at 0), and it fails on a gate that the deck
+    does not hold. It stops at fixed nets (the deck's sources and the bias lines) and at the half's
+    output, which drives the reset switch's far end rather than floating with X.
+
+    Ci1 is every capacitor between the output and a floating plate, an island node other than
+    node whose switches all lead back to node (node B behind the node-B switch). A plate that a
+    switch ties to a fixed net, as the common-mode capacitors' plate is tied to VICM in reset, is
+    not floating, so its capacitors to the output stay in C_X. The rule reads the same on the
+    schematic and on the extracted netlist, whose routing from B to the output adds to Ci1.
+    Capacitors with both plates on the island hold no charge from the island's voltage and are
+    left out. Returns the probes in node_capacitors() form and those of Ci1.
+    """
+    fixed = set(levels) | set(BIAS_NETS)
+    transistors = [e for e in leaves if e.transistor]
+    nodes, pending = [node], [node]
+    while pending:
+        here = pending.pop()
+        for element in transistors:
+            if here not in element.channel:
+                continue
+            far = element.across(here)
+            if conducts(element, levels) and far not in nodes and far not in fixed and far != output:
+                nodes.append(far)
+                pending.append(far)
+
+    floating = set()
+    for plate in nodes[1:]:
+        switches = [e for e in transistors if plate in e.channel]
+        if all(e.across(plate) == node for e in switches):
+            floating.add(plate)
+
+    kept, integrating = [], []
+    for plate in nodes:
+        for _, expression, kind, far in node_capacitors(leaves, plate):
+            if far in nodes:
+                continue
+            probe = (expression, kind, far)
+            (integrating if plate in floating and far == output else kept).append(probe)
+    return ([(f"cap_{i}", *probe) for i, probe in enumerate(kept)],
+            [(f"ci_{i}", *probe) for i, probe in enumerate(integrating)])
 
 
 def capacitance_lines(probes):
@@ -365,12 +463,15 @@ def run_phase(phase, folder, netlists, ngspice="ngspice"):
         top.extend(elements)
     leaves = flatten(subckts, top)
 
+    levels = held_levels(top)
     probes = {}
     for block, (node, _) in FROZEN_NODES.items():
         if block != "sampler":
-            found = node_capacitors(leaves, node)
+            found, integrating = island_capacitors(leaves, node, OUTPUTS[block], levels)
             if not found:
                 raise NoiseRunError(f"{phase}: nothing in the netlist touches {node}")
+            if PHASES[phase][block] == "integrate" and not integrating:
+                raise NoiseRunError(f"{phase}: no integrating capacitor from {node}'s island to {OUTPUTS[block]}")
             probes[block] = [(f"{block}_{key}", expression, kind, far) for key, expression, kind, far in found]
     deck = folder / f"{phase}.sp"
     deck.write_text(fill(template, netlists, folder, "\n".join(capacitance_lines(p) for p in probes.values())))

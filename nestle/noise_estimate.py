@@ -25,9 +25,9 @@ def estimate(phases, celsius, settings):
     flicker = noise_decks.flicker_difference(track.spectrum, reset.spectrum, low, high)
 
     # integrator 1: X frozen in reset and in integration, scaled by C_X / Cs1
-    # C_X is the input side of X in both phases and leaves Ci1 out. Noise frozen on X at the end
-    # of integration reaches Ci1 as C_X times that voltage, and the rest of the step it puts on O
-    # is not integrated, so it is shaped out of band like integrator 2's input.
+    # C_X is the island that X forms through the switches closed in each phase, less Ci1. Noise
+    # frozen on X at the end of integration reaches Ci1 as C_X times that voltage, and the rest of
+    # the step it puts on O is not integrated, so it is shaped out of band like integrator 2's input.
     int1 = []
     for configuration in (first["int1"], second["int1"]):
         caps = noise_decks.capacitances(configuration, "tp")
@@ -68,3 +68,4 @@ def estimate(phases, celsius, settings):
     figures["cs1_pf"] = caps1["sampling"] * 1e12
     figures["int1_cx_pf"] = caps1["total"] * 1e12
     return figures
+

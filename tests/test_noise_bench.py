@@ -142,6 +142,63 @@ class CapacitanceOnX(unittest.TestCase):
             noise_decks.capacitances(setup, "tn")
 
 
+def farads(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+# phase sources of the island toy, with ph2b the complement of ph2 for the transmission gate's pfet
+RESET = {"ph1": "{vdd}", "ph2": "0", "ph2b": "{vdd}", "rsti": "0", "dacb": "{vdd}"}
+INTEGRATE = {"ph1": "0", "ph2": "{vdd}", "ph2b": "0", "rsti": "0", "dacb": "{vdd}"}
+
+
+class IslandOnX(unittest.TestCase):
+    def setUp(self):
+        self.subckts, self.top = noise_decks.parse_netlist((CASES / "noise_island.spice").read_text())
+        self.leaves = noise_decks.flatten(self.subckts, self.top)
+        self.values = {f"@c.{e.path}[capacitance]": farads(e.value) for e in self.leaves if e.model == "c"}
+
+    def walk(self, held):
+        sources = "\n".join(f"v{net} {net} 0 {value}" for net, value in {"vdd": "{vdd}", **held}.items())
+        _, deck = noise_decks.parse_netlist(sources)
+        return noise_decks.island_capacitors(self.leaves, "xint1.xp", "o1p", noise_decks.held_levels(deck))
+
+    def femtofarads(self, probes):
+        return round(sum(self.values[expression] for _, expression, _, _ in probes) * 1e15, 3)
+
+    def test_reset_leaves_the_common_mode_capacitors_at_vicm(self):
+        # Cs1 1 pF, Cdac 0.5 pF, CL 0.27 pF, 20 fF of wire and 3 fF to B, with the walk stopped at O
+        found, integrating = self.walk(RESET)
+        self.assertEqual(self.femtofarads(found), 1793.0)
+        self.assertEqual(integrating, [])
+
+    def test_integration_joins_b_and_the_common_mode_plate(self):
+        # X less its 3 fF to B, which is now inside, plus 8 fF on B and 2 x 1.2 pF + 10 fF on M.
+        found, integrating = self.walk(INTEGRATE)
+        self.assertEqual(self.femtofarads(found), 4208.0)
+        self.assertEqual(self.femtofarads(integrating), 4000.0)
+        self.assertEqual([far for *_, far in integrating], ["o1p"])
+        self.assertIn("@c.xint1.xhp.cmx[capacitance]", [expression for _, expression, _, _ in found])
+
+    def test_sums_of_the_integrating_phase(self):
+        found, _ = self.walk(INTEGRATE)
+        capacitors = [(self.values[expression], kind, far) for _, expression, kind, far in found]
+        spectrum = noise_decks.Spectrum(np.array([1.0, 2.0]), np.zeros(2))
+        setup = noise_decks.Configuration("int1", "integrate", spectrum, np.array([1.0, 2.0]), np.ones(2), capacitors)
+        caps = noise_decks.capacitances(setup, "tp")
+        self.assertAlmostEqual(caps["sampling"] * 1e15, 1000.0, places=3)
+        self.assertAlmostEqual(caps["total"] * 1e15, 4208.0, places=3)
+
+    def test_gate_the_deck_does_not_hold(self):
+        held = {net: value for net, value in INTEGRATE.items() if net != "rsti"}
+        with self.assertRaisesRegex(noise_decks.NoiseRunError, "xint1.xhp.xsbr: its gate rsti is not held by the deck"):
+            self.walk(held)
+
+    def test_gate_held_between_the_rails(self):
+        with self.assertRaisesRegex(noise_decks.NoiseRunError, "held at 0.7, neither 0 nor VDD"):
+            self.walk({**RESET, "ph2": "0.7"})
+
+
 class Shaping(unittest.TestCase):
     def test_ktc_and_first_order_shaping(self):
         # 1 pF with 0.5 pF switched beside it: 2 kT (1.5) / 1 pF

@@ -61,7 +61,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* operating point and capacitance on X
+* operating point and capacitance of X's island
 op
 let sampler_out_v = v(tp)
 let int1_out_v = v(o1p)
