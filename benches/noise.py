@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from nestle import bench, noise_decks  # noqa: E402
-from nestle.noise_estimate import estimate  # noqa: E402
+from nestle.noise_estimate import breakdown, estimate  # noqa: E402
 from scripts import budget  # noqa: E402
 
 
@@ -32,12 +32,13 @@ def main():
         phases = {phase: noise_decks.run_phase(phase, folder, files) for phase in noise_decks.PHASES}
         settings = budget.read_inputs(budget.DEFAULT_INPUTS)["loop"]
         figures = estimate(phases, float(env["SIGNOFF_TEMP"]), settings)
+        shares, rest = breakdown(phases)
     except (bench.BenchError, noise_decks.NoiseRunError, budget.BudgetError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    for note in notes:
+    for note in notes + rest:
         print(f"# {note}")
-    for name, value in figures.items():
+    for name, value in {**figures, **shares}.items():
         print(f"{name} = {value:.4g}")
     return 0
 

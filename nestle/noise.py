@@ -15,6 +15,20 @@ def frozen_variance(frequency, density, unity_gain_hz):
     density is the node's .noise spectrum in V/sqrt(Hz) for the configuration that is open at the
     edge; it is squared and integrated up to ten times that loop's unity-gain frequency.
     """
+    frequency, density = _spectrum(frequency, density)
+    return _integrate_to(frequency, density, 10.0 * unity_gain_hz)
+
+
+def fraction_above(frequency, density, unity_gain_hz):
+    """Part of frozen_variance() that lies between the loop's unity-gain frequency and ten times it."""
+    frequency, density = _spectrum(frequency, density)
+    whole = _integrate_to(frequency, density, 10.0 * unity_gain_hz)
+    if not whole > 0:
+        raise ValueError("the frozen variance is zero, so it has no part above the crossover")
+    return 1.0 - _integrate_to(frequency, density, unity_gain_hz) / whole
+
+
+def _spectrum(frequency, density):
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
@@ -23,7 +37,10 @@ def frozen_variance(frequency, density, unity_gain_hz):
         raise ValueError("the noise spectrum holds NaN or infinity")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0 or np.any(density < 0):
         raise ValueError("noise frequencies must rise from above 0 Hz and densities be non-negative")
-    upper = 10.0 * unity_gain_hz
+    return frequency, density
+
+
+def _integrate_to(frequency, density, upper):
     if not frequency[0] < upper <= frequency[-1]:
         raise ValueError(f"the spectrum ({frequency[0]:g} Hz to {frequency[-1]:g} Hz) must reach {upper:g} Hz")
     inside = frequency < upper

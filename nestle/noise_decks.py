@@ -26,6 +26,11 @@ OUTPUTS = {"int1": "o1p", "int2": "o2p"}
 
 # bias lines, fixed for the walk like the nets the deck's sources hold
 BIAS_NETS = ("vicm", "vref", "vbp")
+SUPPLIES = ("vdd", "0")
+
+# amplifier of each classified configuration: its instance and the output net of each half
+AMPLIFIERS = {"sampler": ("xsmp", ("amps", "tn")), "int1": ("xint1", ("amp1", "o1n"))}
+CLASSES = ("load", "pair", "second_stage", "resistors", "rest")
 
 # In integration the tail of the input pair follows about half the gate's move, so the gate
 # charge seen from X is cgg less half of cgs and cgb.
@@ -56,6 +61,14 @@ class Spectrum:
     def share(self, names):
         return np.sqrt(sum((self.devices[n] ** 2 for n in names), np.zeros_like(self.total)))
 
+    def white_share(self, names):
+        """The named devices' density less their 1/f parts."""
+        power = np.zeros_like(self.total)
+        for name in names:
+            flicker = self.flicker.get(name, np.zeros_like(self.total))
+            power += np.maximum(self.devices[name] ** 2 - flicker**2, 0.0)
+        return np.sqrt(power)
+
     def poly_resistors(self):
         """Device names of the kit's resistors, which sit inside subcircuits (r.x...)."""
         return [n for n in self.devices if n.startswith("r.x")]
@@ -71,6 +84,10 @@ class Element:
     @property
     def transistor(self):
         return "fet" in self.model and len(self.nodes) == 4
+
+    @property
+    def resistor(self):
+        return self.model == "r" or "__res_" in self.model
 
     @property
     def channel(self):
@@ -264,6 +281,51 @@ def capacitance_lines(probes):
     return "\n".join(lines)
 
 
+def amplifier_classes(leaves, block):
+    """Leaf paths of one amplifier's device classes, found from terminals rather than names.
+
+    Second stage: transistors between a half's output and a supply. Pair drain: a second-stage gate
+    that another transistor's channel also touches (D2). Tail: the far end of a transistor from a
+    pair drain, when that end is not a supply. Pair: transistors from a tail to another node that
+    is not a supply (a dummy shorted to the tail is not one), whose far ends are the pair drains.
+    Load: nfets on a pair drain outside the pair. Poly resistors with an end on a pair drain (the
+    Miller resistor) join the second stage, and the block's other resistors make the resistor
+    class. Drain and source are taken alike, since an extracted netlist may swap them. Returns the
+    classes and the pair's gates.
+    """
+    instance, outputs = AMPLIFIERS[block]
+    inside = [e for e in leaves if e.path.startswith(instance + ".")]
+    transistors = [e for e in inside if e.transistor]
+    second = [e for e in transistors if set(e.channel) & set(outputs) and set(e.channel) & set(SUPPLIES)]
+    others = [e for e in transistors if e not in second]
+    drains = {e.nodes[1] for e in second} & {n for e in others for n in e.channel}
+    tails = {e.across(d) for d in drains for e in others if d in e.channel} - set(SUPPLIES)
+    pair = [e for e in transistors if any(t in e.channel and e.across(t) not in (t, *SUPPLIES) for t in tails)]
+    pair_drains = {e.across(t) for e in pair for t in tails if t in e.channel}
+    load = [e for e in others if "nfet" in e.model and e not in pair and set(e.channel) & pair_drains]
+    resistors = [e for e in inside if e.resistor]
+    miller = [e for e in resistors if set(e.nodes[:2]) & pair_drains]
+    if len(tails) != len(outputs) or not (pair and load and second):
+        raise NoiseRunError(f"{instance}: the terminals from {', '.join(outputs)} give {len(tails)} tails, "
+                            f"{len(pair)} pair, {len(load)} load and {len(second)} second-stage devices")
+    classes = {
+        "load": [e.path for e in load],
+        "pair": [e.path for e in pair],
+        "second_stage": [e.path for e in second + miller],
+        "resistors": [e.path for e in resistors if e not in miller],
+    }
+    return classes, sorted({e.nodes[1] for e in pair})
+
+
+def leaf_of(name, paths):
+    """Leaf path of a .noise device name (m.PATH.mMODEL, r.PATH.INNER, or a top-level name)."""
+    kind, dot, rest = name.partition(".")
+    candidate = rest if dot and len(kind) == 1 else name
+    while candidate and candidate not in paths:
+        candidate = candidate.rpartition(".")[0]
+    return candidate or None
+
+
 # decks
 
 def fill(template, netlists, folder, capacitances=""):
@@ -421,6 +483,7 @@ class Configuration:
     frequency: np.ndarray
     loop_gain: np.ndarray
     capacitors: list = field(default_factory=list)
+    leaves: list = field(default_factory=list)
 
     @cached_property
     def unity_gain_hz(self):
@@ -430,6 +493,34 @@ class Configuration:
         """White variance frozen at the phase's end, or that of the named devices alone."""
         density = self.spectrum.white() if names is None else self.spectrum.share(names)
         return noise.frozen_variance(self.spectrum.frequency, density, self.unity_gain_hz)
+
+    def above_unity_gain(self):
+        """Part of the white frozen variance above the loop's unity-gain frequency."""
+        return noise.fraction_above(self.spectrum.frequency, self.spectrum.white(), self.unity_gain_hz)
+
+    def shares(self):
+        """Each class's part of the white frozen variance, and the devices in the rest, largest first.
+
+        A device that no class takes goes to the rest with its own part, so that nothing drops out.
+        """
+        classes, _ = amplifier_classes(self.leaves, self.block)
+        paths = {e.path for e in self.leaves}
+        owner = {path: name for name, members in classes.items() for path in members}
+        names = {name: [] for name in CLASSES}
+        for device in self.spectrum.devices:
+            names[owner.get(leaf_of(device, paths), "rest")].append(device)
+        whole = self.frozen_variance()
+        if not whole > 0:
+            raise NoiseRunError(f"{self.block} {self.name}: the white frozen variance is zero")
+
+        def part(devices):
+            if not devices:
+                return 0.0
+            density = self.spectrum.white_share(devices)
+            return noise.frozen_variance(self.spectrum.frequency, density, self.unity_gain_hz) / whole
+
+        rest = sorted(((d, part([d])) for d in names["rest"]), key=lambda item: (-item[1], item[0]))
+        return {name: part(devices) for name, devices in names.items()}, rest
 
 
 def capacitances(configuration, sampling_net):
@@ -484,5 +575,5 @@ def run_phase(phase, folder, netlists, ngspice="ngspice"):
         frequency, loop_gain = read_loop(f"{stem}_v.dat", f"{stem}_i.dat")
         spectrum = read_noise(folder / f"noise_{block}_{name}.dat")
         capacitors = [(values[key], kind, far) for key, _, kind, far in probes.get(block, [])]
-        configurations[block] = Configuration(block, name, spectrum, frequency, loop_gain, capacitors)
+        configurations[block] = Configuration(block, name, spectrum, frequency, loop_gain, capacitors, leaves)
     return configurations

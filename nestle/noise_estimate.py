@@ -4,6 +4,9 @@ import math
 
 from nestle import loop, noise, noise_decks, spectrum
 
+# a device in no class is named beside the shares from this part of its sample up
+REST_NOTE = 0.01
+
 
 def estimate(phases, celsius, settings):
     osr = settings["oversampling"]
@@ -69,3 +72,20 @@ def estimate(phases, celsius, settings):
     figures["int1_cx_pf"] = caps1["total"] * 1e12
     return figures
 
+
+def breakdown(phases):
+    """Device-class shares and the part above crossover of each frozen sample, with notes on the rest."""
+    figures, notes = {}, []
+    for phase, block in (("phi1", "sampler"), ("phi2", "sampler"), ("phi1", "int1"), ("phi2", "int1")):
+        configuration = phases[phase][block]
+        label = f"{block}_{configuration.name}"
+        shares, rest = configuration.shares()
+        for name in noise_decks.CLASSES:
+            figures[f"share_{label}_{name}_pct"] = 100.0 * shares[name]
+        figures[f"above_fu_{label}_pct"] = 100.0 * configuration.above_unity_gain()
+        largest = [f"{device} {100.0 * part:.1f}%" for device, part in rest[:3] if part >= REST_NOTE]
+        if largest:
+            notes.append(f"{label} rest, largest: {', '.join(largest)}")
+    caps = noise_decks.capacitances(phases["phi2"]["int1"], "tp")
+    figures["int1_cx_integrate_pf"] = caps["total"] * 1e12
+    return figures, notes

@@ -43,6 +43,12 @@ class RecordedRC(unittest.TestCase):
         whole = configuration(self.spectrum, CORNER_HZ)
         self.assertAlmostEqual(whole.frozen_variance(["r1"]) / whole.frozen_variance(), 1.0, places=6)
 
+    def test_part_above_crossover(self):
+        # One pole at fc, frozen to 10 fc: (atan(10) - pi/4) / atan(10) = 0.46613 of it lies above fc.
+        above = configuration(self.spectrum, CORNER_HZ).above_unity_gain()
+        self.assertAlmostEqual(above, (math.atan(10) - math.pi / 4) / math.atan(10), delta=5e-4)
+        self.assertAlmostEqual(above, 0.46613, delta=5e-4)
+
     def test_spectrum_must_reach_ten_times_unity_gain(self):
         short = noise_decks.read_noise(CASES / "noise_rc_short.dat")
         with self.assertRaisesRegex(ValueError, "must reach"):
@@ -197,6 +203,63 @@ class IslandOnX(unittest.TestCase):
     def test_gate_held_between_the_rails(self):
         with self.assertRaisesRegex(noise_decks.NoiseRunError, "held at 0.7, neither 0 nor VDD"):
             self.walk({**RESET, "ph2": "0.7"})
+
+
+class DeviceClasses(unittest.TestCase):
+    # white densities (nV/rtHz) of one half's devices, which the other half's match
+    WHITE = {"x4": 3.0, "x5": 3.0, "x1": 2.0, "x2": 2.0, "x6": 1.5, "x7": 1.0, "x8": 1.0, "x10": 1.2,
+             "x0": 0.5, "x11": 0.7, "x3": 0.0}
+    OTHER_HALF = {"x4": "x16", "x5": "x17", "x1": "x13", "x2": "x14", "x6": "x18", "x7": "x19", "x8": "x20",
+                  "x10": "x22", "x0": "x12", "x11": "x23", "x3": "x15"}
+
+    def setUp(self):
+        subckts, top = noise_decks.parse_netlist((CASES / "noise_classes.spice").read_text())
+        self.leaves = noise_decks.flatten(subckts, top)
+        models = {e.path: e.model for e in self.leaves}
+        frequency = np.geomspace(100, 10e9, 321)
+        devices, flicker = {}, {}
+        for name, white in self.WHITE.items():
+            for instance in (name, self.OTHER_HALF[name]):
+                path = f"xint1.{instance}"
+                if models[path] == "sky130_fd_pr__res_high_po_1p41":
+                    device = f"r.{path}.x0.rbody"
+                elif "res" in models[path]:
+                    device = f"r.{path}.rbody"
+                else:
+                    device = f"m.{path}.m{models[path]}"
+                # The loads also flicker, which no share may count.
+                corner = 1e6 if name in ("x4", "x5") else 0.0
+                flicker[device] = white * 1e-9 * np.sqrt(corner / frequency)
+                devices[device] = np.sqrt((white * 1e-9) ** 2 + flicker[device] ** 2)
+        devices["rsrc"] = np.full_like(frequency, 0.6e-9)
+        total = np.sqrt(sum(d**2 for d in devices.values()))
+        spectrum = noise_decks.Spectrum(frequency, total, devices, flicker)
+        self.setup = noise_decks.Configuration("int1", "reset", spectrum, frequency,
+                                               one_pole_loop(frequency, 30e6), [], self.leaves)
+
+    def test_classes_by_terminals(self):
+        classes, gates = noise_decks.amplifier_classes(self.leaves, "int1")
+        self.assertEqual(sorted(classes["load"]), ["xint1.x16", "xint1.x17", "xint1.x4", "xint1.x5"])
+        self.assertEqual(sorted(classes["pair"]), ["xint1.x1", "xint1.x13", "xint1.x14", "xint1.x2"])
+        self.assertEqual(sorted(classes["second_stage"]),
+                         ["xint1.x18", "xint1.x19", "xint1.x20", "xint1.x6", "xint1.x7", "xint1.x8"])
+        self.assertEqual(sorted(classes["resistors"]), ["xint1.x10", "xint1.x22"])
+        self.assertEqual(gates, ["vicm", "xn", "xp"])
+
+    def test_shares(self):
+        # powers for both halves: load 36, pair 16, second stage 8.5, resistors 2.88, rest 1.84 (of 65.22)
+        shares, rest = self.setup.shares()
+        expected = {"load": 36.0, "pair": 16.0, "second_stage": 8.5, "resistors": 2.88, "rest": 1.84}
+        for name, power in expected.items():
+            self.assertAlmostEqual(shares[name], power / 65.22, delta=1e-4, msg=name)
+        self.assertEqual([device for device, _ in rest[:3]], [
+            "m.xint1.x11.msky130_fd_pr__nfet_01v8_lvt", "m.xint1.x23.msky130_fd_pr__nfet_01v8_lvt", "rsrc"])
+        self.assertAlmostEqual(rest[2][1], 0.36 / 65.22, delta=1e-4)
+
+    def test_amplifier_not_found(self):
+        leaves = [e for e in self.leaves if e.path not in ("xint1.x6", "xint1.x7")]
+        with self.assertRaisesRegex(noise_decks.NoiseRunError, "1 tails"):
+            noise_decks.amplifier_classes(leaves, "int1")
 
 
 class Shaping(unittest.TestCase):
