@@ -4,7 +4,7 @@ import math
 
 from nestle import loop, noise, noise_decks, spectrum
 
-# a device in no class is named beside the shares from this part of its sample up
+# a device in the rest is named in the notes from this part of its sample up
 REST_NOTE = 0.01
 
 
