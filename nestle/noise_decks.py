@@ -21,6 +21,17 @@ PHASES = {
 # top-level nets of the chain in the templates: frozen node and the net its sampling capacitor faces
 FROZEN_NODES = {"sampler": ("tp", None), "int1": ("xint1.xp", "tp"), "int2": ("xint2.xp", "o1p")}
 
+# output of the half whose frozen node is walked
+OUTPUTS = {"int1": "o1p", "int2": "o2p"}
+
+# bias lines, fixed for the walk like the nets the deck's sources hold
+BIAS_NETS = ("vicm", "vref", "vbp")
+SUPPLIES = ("vdd", "0")
+
+# amplifier of each classified configuration: its instance and the output net of each half
+AMPLIFIERS = {"sampler": ("xsmp", ("amps", "tn")), "int1": ("xint1", ("amp1", "o1n"))}
+CLASSES = ("load", "pair", "second_stage", "resistors", "rest")
+
 # In integration the tail of the input pair follows about half the gate's move, so the gate
 # charge seen from X is cgg less half of cgs and cgb.
 TAIL_FOLLOWS = 0.5
@@ -50,6 +61,14 @@ class Spectrum:
     def share(self, names):
         return np.sqrt(sum((self.devices[n] ** 2 for n in names), np.zeros_like(self.total)))
 
+    def white_share(self, names):
+        """The named devices' density less their 1/f parts."""
+        power = np.zeros_like(self.total)
+        for name in names:
+            flicker = self.flicker.get(name, np.zeros_like(self.total))
+            power += np.maximum(self.devices[name] ** 2 - flicker**2, 0.0)
+        return np.sqrt(power)
+
     def poly_resistors(self):
         """Device names of the kit's resistors, which sit inside subcircuits (r.x...)."""
         return [n for n in self.devices if n.startswith("r.x")]
@@ -60,6 +79,24 @@ class Element:
     path: str
     model: str
     nodes: list
+    value: str = None
+
+    @property
+    def transistor(self):
+        return "fet" in self.model and len(self.nodes) == 4
+
+    @property
+    def resistor(self):
+        return self.model == "r" or "__res_" in self.model
+
+    @property
+    def channel(self):
+        return (self.nodes[0], self.nodes[2])
+
+    def across(self, node):
+        """The channel's other end from node."""
+        drain, source = self.channel
+        return source if drain == node else drain
 
 
 # netlists
@@ -128,7 +165,8 @@ def flatten(subckts, top):
                 else:
                     leaves.append(Element(path, model, nodes))
             elif name[0] in "cr":
-                leaves.append(Element(prefix + name, name[0], [resolve(n) for n in words[1:3]]))
+                value = words[3] if len(words) > 3 else None
+                leaves.append(Element(prefix + name, name[0], [resolve(n) for n in words[1:3]], value))
 
     walk(top, "", lambda node: "0" if node in ("0", "gnd") else node, 0)
     return leaves
@@ -154,6 +192,83 @@ def node_capacitors(leaves, node):
     return [(f"cap_{i}", expression, kind, far) for i, (expression, kind, far) in enumerate(found)]
 
 
+def held_levels(top):
+    """Nets that the deck's sources hold against ground: "high" at VDD, "low" at 0, else the value."""
+    levels = {"0": "low"}
+    for words in top:
+        if not words[0].startswith("v") or len(words) < 3 or words[2] not in ("0", "gnd"):
+            continue
+        values = [w for w in words[3:] if w != "dc"]
+        value = values[0] if values else "0"
+        if value in ("{vdd}", "vdd"):
+            levels[words[1]] = "high"
+            continue
+        try:
+            levels[words[1]] = "low" if float(value) == 0 else value
+        except ValueError:
+            levels[words[1]] = value
+    return levels
+
+
+def conducts(element, levels):
+    gate = element.nodes[1]
+    level = levels.get(gate)
+    if level not in ("high", "low"):
+        held = "not held by the deck" if level is None else f"held at {level}, neither 0 nor VDD"
+        raise NoiseRunError(f"{element.path}: its gate {gate} is {held}, so it is neither open nor closed")
+    if "nfet" in element.model:
+        return level == "high"
+    if "pfet" in element.model:
+        return level == "low"
+    raise NoiseRunError(f"{element.path}: {element.model} is neither an nfet nor a pfet")
+
+
+def island_capacitors(leaves, node, output, levels):
+    """Capacitance of the island that node forms through the switches the deck holds closed.
+
+    The walk goes from node through every transistor whose channel touches the island and whose
+    gate sits at a held level (an nfet at VDD, a pfet at 0), and it fails on a gate that the deck
+    does not hold. It stops at fixed nets (the deck's sources and the bias lines) and at the half's
+    output, which drives the reset switch's far end rather than floating with X.
+
+    Ci1 is every capacitor between the output and a floating plate, an island node other than
+    node whose switches all lead back to node (node B behind the node-B switch). A plate that a
+    switch ties to a fixed net, as the common-mode capacitors' plate is tied to VICM in reset, is
+    not floating, so its capacitors to the output stay in C_X. The rule reads the same on the
+    schematic and on the extracted netlist, whose routing from B to the output adds to Ci1.
+    Capacitors with both plates on the island hold no charge from the island's voltage and are
+    left out. Returns the probes in node_capacitors() form and those of Ci1.
+    """
+    fixed = set(levels) | set(BIAS_NETS)
+    transistors = [e for e in leaves if e.transistor]
+    nodes, pending = [node], [node]
+    while pending:
+        here = pending.pop()
+        for element in transistors:
+            if here not in element.channel:
+                continue
+            far = element.across(here)
+            if conducts(element, levels) and far not in nodes and far not in fixed and far != output:
+                nodes.append(far)
+                pending.append(far)
+
+    floating = set()
+    for plate in nodes[1:]:
+        switches = [e for e in transistors if plate in e.channel]
+        if all(e.across(plate) == node for e in switches):
+            floating.add(plate)
+
+    kept, integrating = [], []
+    for plate in nodes:
+        for _, expression, kind, far in node_capacitors(leaves, plate):
+            if far in nodes:
+                continue
+            probe = (expression, kind, far)
+            (integrating if plate in floating and far == output else kept).append(probe)
+    return ([(f"cap_{i}", *probe) for i, probe in enumerate(kept)],
+            [(f"ci_{i}", *probe) for i, probe in enumerate(integrating)])
+
+
 def capacitance_lines(probes):
     """Deck lines that print every capacitance a probe list asks for."""
     lines = []
@@ -164,6 +279,51 @@ def capacitance_lines(probes):
             lines.append(f"let {key} = {expression}[cgg] + {TAIL_FOLLOWS} * ({expression}[cgs] + {expression}[cgb])")
         lines.append(f"print {key}")
     return "\n".join(lines)
+
+
+def amplifier_classes(leaves, block):
+    """Leaf paths of one amplifier's device classes, found from terminals rather than names.
+
+    Second stage: transistors between a half's output and a supply. Pair drain: a second-stage gate
+    that another transistor's channel also touches (D2). Tail: the far end of a transistor from a
+    pair drain, when that end is not a supply. Pair: transistors from a tail to another node that
+    is not a supply (a dummy shorted to the tail is not one), whose far ends are the pair drains.
+    Load: nfets on a pair drain outside the pair. Poly resistors with an end on a pair drain (the
+    Miller resistor) join the second stage, and the block's other resistors make the resistor
+    class. Drain and source are taken alike, since an extracted netlist may swap them. Returns the
+    classes and the pair's gates.
+    """
+    instance, outputs = AMPLIFIERS[block]
+    inside = [e for e in leaves if e.path.startswith(instance + ".")]
+    transistors = [e for e in inside if e.transistor]
+    second = [e for e in transistors if set(e.channel) & set(outputs) and set(e.channel) & set(SUPPLIES)]
+    others = [e for e in transistors if e not in second]
+    drains = {e.nodes[1] for e in second} & {n for e in others for n in e.channel}
+    tails = {e.across(d) for d in drains for e in others if d in e.channel} - set(SUPPLIES)
+    pair = [e for e in transistors if any(t in e.channel and e.across(t) not in (t, *SUPPLIES) for t in tails)]
+    pair_drains = {e.across(t) for e in pair for t in tails if t in e.channel}
+    load = [e for e in others if "nfet" in e.model and e not in pair and set(e.channel) & pair_drains]
+    resistors = [e for e in inside if e.resistor]
+    miller = [e for e in resistors if set(e.nodes[:2]) & pair_drains]
+    if len(tails) != len(outputs) or not (pair and load and second):
+        raise NoiseRunError(f"{instance}: the terminals from {', '.join(outputs)} give {len(tails)} tails, "
+                            f"{len(pair)} pair, {len(load)} load and {len(second)} second-stage devices")
+    classes = {
+        "load": [e.path for e in load],
+        "pair": [e.path for e in pair],
+        "second_stage": [e.path for e in second + miller],
+        "resistors": [e.path for e in resistors if e not in miller],
+    }
+    return classes, sorted({e.nodes[1] for e in pair})
+
+
+def leaf_of(name, paths):
+    """Leaf path of a .noise device name (m.PATH.mMODEL, r.PATH.INNER, or a top-level name)."""
+    kind, dot, rest = name.partition(".")
+    candidate = rest if dot and len(kind) == 1 else name
+    while candidate and candidate not in paths:
+        candidate = candidate.rpartition(".")[0]
+    return candidate or None
 
 
 # decks
@@ -323,6 +483,7 @@ class Configuration:
     frequency: np.ndarray
     loop_gain: np.ndarray
     capacitors: list = field(default_factory=list)
+    leaves: list = field(default_factory=list)
 
     @cached_property
     def unity_gain_hz(self):
@@ -332,6 +493,34 @@ class Configuration:
         """White variance frozen at the phase's end, or that of the named devices alone."""
         density = self.spectrum.white() if names is None else self.spectrum.share(names)
         return noise.frozen_variance(self.spectrum.frequency, density, self.unity_gain_hz)
+
+    def above_unity_gain(self):
+        """Part of the white frozen variance above the loop's unity-gain frequency."""
+        return noise.fraction_above(self.spectrum.frequency, self.spectrum.white(), self.unity_gain_hz)
+
+    def shares(self):
+        """Each class's part of the white frozen variance, and the devices in the rest, largest first.
+
+        A device that no class takes goes to the rest with its own part, so that nothing drops out.
+        """
+        classes, _ = amplifier_classes(self.leaves, self.block)
+        paths = {e.path for e in self.leaves}
+        owner = {path: name for name, members in classes.items() for path in members}
+        names = {name: [] for name in CLASSES}
+        for device in self.spectrum.devices:
+            names[owner.get(leaf_of(device, paths), "rest")].append(device)
+        whole = self.frozen_variance()
+        if not whole > 0:
+            raise NoiseRunError(f"{self.block} {self.name}: the white frozen variance is zero")
+
+        def part(devices):
+            if not devices:
+                return 0.0
+            density = self.spectrum.white_share(devices)
+            return noise.frozen_variance(self.spectrum.frequency, density, self.unity_gain_hz) / whole
+
+        rest = sorted(((d, part([d])) for d in names["rest"]), key=lambda item: (-item[1], item[0]))
+        return {name: part(devices) for name, devices in names.items()}, rest
 
 
 def capacitances(configuration, sampling_net):
@@ -365,12 +554,15 @@ def run_phase(phase, folder, netlists, ngspice="ngspice"):
         top.extend(elements)
     leaves = flatten(subckts, top)
 
+    levels = held_levels(top)
     probes = {}
     for block, (node, _) in FROZEN_NODES.items():
         if block != "sampler":
-            found = node_capacitors(leaves, node)
+            found, integrating = island_capacitors(leaves, node, OUTPUTS[block], levels)
             if not found:
                 raise NoiseRunError(f"{phase}: nothing in the netlist touches {node}")
+            if PHASES[phase][block] == "integrate" and not integrating:
+                raise NoiseRunError(f"{phase}: no integrating capacitor from {node}'s island to {OUTPUTS[block]}")
             probes[block] = [(f"{block}_{key}", expression, kind, far) for key, expression, kind, far in found]
     deck = folder / f"{phase}.sp"
     deck.write_text(fill(template, netlists, folder, "\n".join(capacitance_lines(p) for p in probes.values())))
@@ -383,5 +575,5 @@ def run_phase(phase, folder, netlists, ngspice="ngspice"):
         frequency, loop_gain = read_loop(f"{stem}_v.dat", f"{stem}_i.dat")
         spectrum = read_noise(folder / f"noise_{block}_{name}.dat")
         capacitors = [(values[key], kind, far) for key, _, kind, far in probes.get(block, [])]
-        configurations[block] = Configuration(block, name, spectrum, frequency, loop_gain, capacitors)
+        configurations[block] = Configuration(block, name, spectrum, frequency, loop_gain, capacitors, leaves)
     return configurations

@@ -4,6 +4,9 @@ import math
 
 from nestle import loop, noise, noise_decks, spectrum
 
+# a device in the rest is named in the notes from this part of its sample up
+REST_NOTE = 0.01
+
 
 def estimate(phases, celsius, settings):
     osr = settings["oversampling"]
@@ -25,9 +28,9 @@ def estimate(phases, celsius, settings):
     flicker = noise_decks.flicker_difference(track.spectrum, reset.spectrum, low, high)
 
     # integrator 1: X frozen in reset and in integration, scaled by C_X / Cs1
-    # C_X is the input side of X in both phases and leaves Ci1 out. Noise frozen on X at the end
-    # of integration reaches Ci1 as C_X times that voltage, and the rest of the step it puts on O
-    # is not integrated, so it is shaped out of band like integrator 2's input.
+    # C_X is the island that X forms through the switches closed in each phase, less Ci1. Noise
+    # frozen on X at the end of integration reaches Ci1 as C_X times that voltage, and the rest of
+    # the step it puts on O is not integrated, so it is shaped out of band like integrator 2's input.
     int1 = []
     for configuration in (first["int1"], second["int1"]):
         caps = noise_decks.capacitances(configuration, "tp")
@@ -68,3 +71,21 @@ def estimate(phases, celsius, settings):
     figures["cs1_pf"] = caps1["sampling"] * 1e12
     figures["int1_cx_pf"] = caps1["total"] * 1e12
     return figures
+
+
+def breakdown(phases):
+    """Device-class shares and the part above crossover of each frozen sample, with notes on the rest."""
+    figures, notes = {}, []
+    for phase, block in (("phi1", "sampler"), ("phi2", "sampler"), ("phi1", "int1"), ("phi2", "int1")):
+        configuration = phases[phase][block]
+        label = f"{block}_{configuration.name}"
+        shares, rest = configuration.shares()
+        for name in noise_decks.CLASSES:
+            figures[f"share_{label}_{name}_pct"] = 100.0 * shares[name]
+        figures[f"above_fu_{label}_pct"] = 100.0 * configuration.above_unity_gain()
+        largest = [f"{device} {100.0 * part:.1f}%" for device, part in rest[:3] if part >= REST_NOTE]
+        if largest:
+            notes.append(f"{label} rest, largest: {', '.join(largest)}")
+    caps = noise_decks.capacitances(phases["phi2"]["int1"], "tp")
+    figures["int1_cx_integrate_pf"] = caps["total"] * 1e12
+    return figures, notes
