@@ -337,8 +337,8 @@ review of that plan found in it, each fixed in the plan and held by a row that e
        64.4, 65.6 and 64.0 dB at -6 dBFS for seeds 1, 2 and 3, so 1 dB of margin on sndr or dr
        is inside the spread.
      - lesser
-     - Not fixed yet. The plan aims at 45 uV (about 78 dB at tt) rather than 48 uV, and the
-       spread over three seeds at the worst corner is to be recorded.
+     - The plan aims at 45 uV (about 78 dB at tt) rather than 48 uV. ``make seeds`` runs the model
+       at ff_hot with seeds 1, 2 and 3 and records the spread in Model noise seeds.
      - model bench, sndr and dr rows.
    * - R7
      - The flow's constraints took a 5 ns gap, while the clock generator gives 3.4 ns at ff_hot,
@@ -392,3 +392,60 @@ review of that plan found in it, each fixed in the plan and held by a row that e
      - The comparator credit is dropped, the spending moves to integrator 1's second stage, and
        the plan states about 1.17 mW against 1.2 mW.
      - power at tt.
+   * - R9
+     - Integrator 1's reset sample is mostly noise above its crossover. With the common-mode
+       capacitors off X the reset loop keeps a gain of 0.45 at 100 MHz, and 88% of the 258 uV
+       frozen sample lies above 30 MHz.
+     - serious
+     - In the redesign the Miller capacitor at 2.7 pF and Rz at 0.75 kOhm bring the reset
+       crossover to about 15 MHz, and the common-mode capacitors are shorted to their outputs in
+       reset. Integrator 1 reads 45.5 uV at ff_hot on its redrawn layout (Front-end redesign for
+       noise and offset). Not in the circuits yet.
+     - noise bench (above_fu_int1_reset_pct, int1_uvrms) with int1_pm_reset, int1_step and the
+       int1_core configuration's settling rows.
+   * - R10
+     - The noise bench counted only capacitors wired to X, so common-mode capacitors behind
+       switches closed in integration were left out of C_X and integrator 1 read about 15% low.
+     - serious
+     - C_X is the island that X forms through the switches closed in each phase, stopping at
+       fixed nets and at the amplifier's output, less Ci1 (the capacitors from the output to a
+       plate whose switches all lead back to X). On a copy with the capacitors behind switches
+       the old walk read 66.4 uV and the new one 79.4 uV, the figure with them wired to X.
+     - tests/test_noise_bench.py (known C_X in both phases, a gate the deck does not hold) and the
+       noise bench at every corner, which also prints each frozen sample's device-class shares.
+   * - R11
+     - Bounds: with no common-mode capacitors integrator 1 reads 60.6 uV against 61.6 uV, so an
+       active common-mode loop buys nothing by itself. Extra Miller capacitance switched in for
+       reset moved the reset sample under 5%, and the sampler's Rz moved nothing.
+     - lesser
+     - None needed. The redesign spends on the Miller capacitor in both phases instead.
+     - noise bench.
+   * - NR6
+     - A passive common-mode correction on plate B draws differential charge in proportion to
+       u1, and a 21% leak gives 63.8 dB SQNR on the ideal loop.
+     - serious
+     - The common-mode capacitors join X only while integrating, where XP = XN. Held at VICM in
+       reset they pulled VICM down by about 0.1 V (Design failures), so they are shorted to their
+       own outputs instead.
+     - cm_startup, cm_settled, the density rows and the noise bench.
+   * - NR7
+     - The sampler slews once Cs1 and its Miller capacitor grow and its current falls, and a
+       level-dependent track error is distortion.
+     - serious
+     - Shown on a copy: the built sampler into 2 pF gave a sampler cubic of 0.0027 and an SFDR of
+       73 dB at ff_hot. The redesign's sampler has a class AB output stage (88.3 dB), but its
+       charge gain is still low (Front-end redesign for noise and offset).
+     - sampler_track at +/-0.8 FS, the model's sfdr and sndr rows, int1_step.
+   * - NR8
+     - Degeneration under the low-voltage mirror has about 0.15 V, under 1 dB on integrator 1.
+     - lesser
+     - No degeneration. The mirror's loads run at a higher overdrive instead (3.9 um by 2 um),
+       limited by D2 at ff_hot, where the gain falls to 61.8 dB at 2.65 um.
+     - int1_gain and sampler_gain at ff_hot and ff_hot_lowv.
+   * - NR9
+     - The low-voltage mirror's regular nfet loads raise the sampler's flicker, which no reset
+       cancels.
+     - lesser
+     - The low-voltage mirror goes into integrator 1 only. The redesign's sampler keeps lvt loads at
+       96 um2, with the noise gain at 2 (flicker 5.4 uV at ff_hot on a copy).
+     - the noise bench's flicker term and int1_offset.

@@ -88,8 +88,8 @@ held. The [datasheet](doc/datasheet.md) gives the same figures for the team that
 | Logic bench failures / unknown outputs after reset | logic_bench | RTL, Icarus | 0 / 0 | - | - | 0 / 0 |
 | Logic worst slack, slow / fast Liberty, 5% derate, each at its corner's gap | flow | routed, OpenROAD | 1.33 / 0.22 ns | - | - | 0 ns |
 | Logic routing and DRC violations | flow | routed, OpenROAD | 0 | - | - | 0 |
-| In-band noise, input-referred, differential | noise | .noise estimate | 102.6 uV | 92.8 uV | 116.3 uV | |
-| Dynamic range from that noise and the ideal loop | noise | .noise estimate | 70.7 dB | 71.6 dB | 69.6 dB | 76 dB (own row), not met |
+| In-band noise, input-referred, differential | noise | .noise estimate | 103.4 uV | 93.5 uV | 117.4 uV | |
+| Dynamic range from that noise and the ideal loop | noise | .noise estimate | 70.6 dB | 71.5 dB | 69.5 dB | 76 dB (own row), not met |
 | VICM from VREF | bias | schematic | 349.98 mV | 349.98 mV | 349.98 mV | 345 mV to 355 mV |
 | Clock non-overlap, phi1 to phi2 / phi2 to phi1 | clkgen | schematic | 4.3 / 4.4 ns | 6.2 / 6.3 ns | 3.4 / 3.5 ns | 3 ns to 8 ns |
 | Comparator strobe after phi1 falls | clkgen | schematic | 1.7 ns | 2.5 ns | 1.3 ns | 1 ns to 3 ns |
@@ -107,16 +107,16 @@ settling rows are judged on the extracted netlist, and the run ends in SIGNOFF P
 ![Integrator 1 layout](doc/int1_core_layout.png)
 
 SNDR and dynamic range on the model are not met either. They are set by the same in-band noise as
-the dynamic-range estimate, so they stand in signoff/pending, out of reach within the power row,
-with the three attempts on that noise. SFDR is read from the model's -6 dBFS run without its noise
+the dynamic-range estimate, so they stand in signoff/pending. SFDR is read from the model's -6 dBFS run without its noise
 samples, because with them the largest in-band bin of a 65536-sample record is a noise bin rather
 than a spur (Real-number model, Figures).
 
 The offset row is not met. The sampler amplifier is not auto-zeroed, and its offset reaches the
 input through the noise gain of 3.3 (Input-referred offset over mismatch holds a 30-sample run).
-The dynamic range estimate is about 5 dB short, because the amplifiers' mirror devices add as much
-noise as their input pairs. Both stand in signoff/pending with their best figures and the attempts
-recorded in Design failures. The crossings of the supply, temperature and R and C ranges are in
+The dynamic range estimate is about 6 dB short, because the amplifiers' mirror devices add as much
+noise as their input pairs. Both stand in signoff/pending with their best figures. A redesign of the
+sampler and integrator 1, simulated on working copies, meets the noise rows at about 1.1 mW but
+still misses other rows, and Front-end redesign for noise and offset records it. The crossings of the supply, temperature and R and C ranges are in
 Crossings of the ranges, and the review of the first cut is the last table of the design review.
 
 ## Using it
@@ -139,7 +139,7 @@ Longer runs stay out of CI: `make offset30` (30 mismatch samples), `make crossin
 crossings in corners/crossings.toml), `make gap165` (the clock generator's delay inverters at
 L = 1.65 in a copy of the tree, recorded in Reset release), `make step350` (a 350 mV step at ss_cold), `make longruns`
 (the model's SNDR against input level, largest stable input, overload recovery and the crossings,
-recorded in doc/longer_runs.md) and `make budget` (the paper error budget). `make layout_png` draws doc/int1_core_layout.png from the GDS.
+recorded in doc/longer_runs.md), `make seeds` (the model's SNDR and dynamic range over three noise seeds at ff_hot, written to doc/model_seeds.md, not yet run) and `make budget` (the paper error budget). `make layout_png` draws doc/int1_core_layout.png from the GDS.
 
 | Folder | Contents |
 |---|---|

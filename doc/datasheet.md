@@ -79,7 +79,7 @@ are estimates too.
 | Dynamic range (SNDR at -60 dBFS + 60 dB) | model | model | 70.3 dB | 71.1 dB | 69.2 dB | 76 dB, not met |
 | SFDR, -6 dBFS, spurs without noise | model | model | 93.6 dB | 82.4 dB | 95.5 dB | 80 dB |
 | In-band noise and distortion at -60 dBFS, input-referred | model | model | 106.5 uVrms | 97.7 uVrms | 119.6 uVrms | 35 uVrms (stretch) |
-| In-band noise, input-referred, differential | noise | .noise estimate | 102.6 uVrms | 92.8 uVrms | 116.3 uVrms | |
+| In-band noise, input-referred, differential | noise | .noise estimate | 103.4 uVrms | 93.5 uVrms | 117.4 uVrms | |
 | Bitstream density at +0.3 FS, 256 cycles from reset | modulator | extracted | 0.3047 | 0.3047 | 0.3047 | 0.28 to 0.32 |
 | Density, model against transistors, same 256 cycles | agreement | model and extracted | 0 | 0 | 0 | 0.015 |
 | Power from VDD and VREF | modulator | extracted | 0.965 mW | - | - | 1.2 mW |
@@ -136,8 +136,9 @@ matched):
 
 The SNDR and dynamic-range rows are not met. The in-band noise, a .noise estimate of about
 100 uVrms, is twice what the noise budget assumed, because the amplifiers' mirror devices add as
-much noise as their input pairs. Three attempts to lower it are recorded in Design failures, and
-halving the noise voltage would take about 0.7 mW more than the 1.2 mW power row allows.
+much noise as their input pairs. A redesign of the sampler and integrator 1 that reaches about
+50 uVrms at ff_hot within the power row has been simulated but is not in this release (Front-end
+redesign for noise and offset).
 
 The offset row is not met. The sampler amplifier is not auto-zeroed, and its offset reaches the
 input through the noise gain of 3.3 that the sink resistors set. Over 30 mismatch samples the

@@ -173,3 +173,45 @@ trapezoidal ringing as in Wrong DAC decisions at ff, 1.5 V, 70 C, since this dec
 With Gear integration in the model's block decks the model bench ran through at this crossing
 (signoff sim corners/crossings.toml model --corner ff_hot_highrc), and the reset-release bench,
 at 0.2 ns steps, reads 0 errors there with the circuit unchanged.
+## Integrator 1's low-voltage mirror off balance by 31 mV
+This and the three entries after it were met on working copies of the redesign in Front-end
+redesign for noise and offset, whose fixes are in that record and not yet in the circuits. The
+first cut of the low-voltage mirror (regular nfet loads at 5.3 um by 2 um, level-shift diode
+at 1 um by 2 um fed with 2 uA) put X at 0.381 V in reset at ff, 1.5 V, 70 C (int1_loop's
+operating point), 31 mV above VICM, and the reset margin at 50 degrees. Cause: the narrow diode
+needed 0.66 V of Vgs with its source at D1, so D1 sat at 0.20 V against D2's 0.47 V, and the
+diode's 2 uA flowed through M3 alone. Fix: the diode at 8 um by 1 um (D1 near 0.37 V to 0.46 V over
+the corners) and M3 drawn 5% wider than M4 for the diode's current. The reset now leaves about
+4 mV, which the reset cancels with the rest of the amplifier's offset.
+
+## Common-mode capacitors shorted to VICM pulled VICM down
+With integrator 1's common-mode capacitors held at VICM in reset, cm_startup never settled at
+ss_cold or ff_hot (schematic), O1 sat near 0.36 V and the loop ran away after 3 us. Cause: each
+reset dumps Ccm (O1 - VICM) from all four capacitors into VICM, about 0.5 pC a cycle or 2.5 uA on
+average, and VICM comes from a divider of about 45 kOhm, so it fell by about 0.1 V and took the
+sampler's tracked level with it. Fix: each capacitor is shorted from its switched plate to its own
+output in reset, so the charge goes into the amplifier outputs and no charge from X's reset noise
+is kept on it.
+
+## Integrator 2's common mode slower than the start-up row at tt
+With integrator 1 at 8 pF, cm_startup at tt read 2.03 us on the schematic. The trace showed
+integrator 1 settled and integrator 2 still 25 mV high, falling by 0.78 a cycle, because it starts
+from integrator 1's slower common-mode recovery. Fix: integrator 2's common-mode capacitors at
+0.3 pF each with its level shift at 0.0725 pF (1.05 us at tt), and its Miller capacitor at 0.75 pF,
+since the doubled capacitors took int2_pm_reset to 54.5 degrees at ff_hot (62 degrees now).
+
+## Integrator 1's common mode slow on the extracted netlist at ss_cold
+With the redesigned integrator 1 drawn, cm_startup at ss_cold read 2.03 us (1.64 us on its schematic). The trace
+showed integrator 1's common mode 70 mV high as the ramp ends and falling by about 0.88 a cycle,
+against 0.8 that Ci1 and 2 pF of common-mode capacitance give on paper. Fix: three 0.5 pF units
+for each common-mode capacitor (1.44 us on the schematic), with CL at one array unit so that the
+outputs sit near 0.42 V. Not fixed: that copy, redrawn, settled its step in 83.4 ns at ss_cold
+(extracted) against 80 ns.
+
+## Sampler charge gain low with a feedback capacitor across R2
+A sampler with current sinks and 1.1 pF across R2 (Front-end redesign for noise and offset) read
+a charge gain of 0.978 at tt and 0.943 at ss_cold with Cs1 at 2 pF, where it had read 0.9999 to
+1.0002 at tt into the built 1 pF. Cause: R2 and the capacitor set a track time constant near
+20 ns, so 90 ns of track leave a fixed fraction of each step, and the heavier load slows it more.
+Cutting the capacitor to 0.13 pF let the track ring, and the gain read 0.940 at ff_hot. Not fixed:
+the redesign is not in the circuits.
