@@ -22,19 +22,20 @@ XCD X DP sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 XDP DP DACB VREF VREF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN DP DACB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* level shift, 0.0425 pF
-XCL X LP sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46
+* level shift, 0.086 pF
+XCL X LP sky130_fd_pr__cap_mim_m3_1 w=6.39 l=6.39
 XLP LP PHI VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLN LP PHI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* common-mode feedback, 0.15 pF to each output
-XCMO X O sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-XCMX X OX sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+* common-mode feedback, 0.3 pF to each output
+* At 0.15 pF the common mode recovered by only 0.8 a cycle after start-up.
+XCMO X O sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCMX X OX sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * wire load estimates
 * Bottom plates of Ci, Ccm and Cs sit on O, OX and T, at about 10%.
-CWO O VSS 130f
-CWOX OX VSS 20f
+CWO O VSS 145f
+CWOX OX VSS 35f
 CWT T VSS 55f
 CWDP DP VSS 18f
 CWLP LP VSS 8f

@@ -22,9 +22,11 @@ First review
      - A gain of -1 around a summing node at 0.35 V puts the tracked sampler output at 0.7 V minus
        the input, so near 0 V, where the NMOS output stage clips.
      - serious
-     - A sink resistor of 7/9 R1 from each summing node to VSS lifts the tracked level to 0.45 V.
-       The remaining 0.1 V step and the DAC's common-mode charge are cancelled by the level-shift
-       capacitors. The noise gain rises to 3.3 and the budget carries it.
+     - A current sink of 0.45 V / R1 at each summing node lifts the tracked level to 0.45 V
+       (first a sink resistor of 7/9 R1, with a noise gain of 3.3). The sinks are degenerated NMOS
+       biased from a loop that holds VICM across a poly reference, so their current follows the
+       sheet, and the noise gain is 2. The remaining 0.1 V step and the DAC's common-mode charge
+       are cancelled by the level-shift capacitors.
      - sampler_track rows at every corner (tracked level 0.2 V to 0.7 V), then the density rows.
    * - DR2
      - The unity-gain reset phase has feedback factor 1, the largest load and the switch pole, and
@@ -50,8 +52,8 @@ First review
      - The sampler's reset switch sits across R2, so its resistance is a gain error.
      - lesser
      - The switch (nfet_01v8_lvt, 48 um) reads 33 ohm at tt and 50 ohm at ss, 0 C, 1.3 V, below
-       0.5% of R2. R2 is drawn 0.95% longer than R1 plus the 100 ohm source, which returns the
-       switch and the amplifier's finite gain.
+       0.5% of R2. R2 is drawn 1.0% longer than R1, which returns the 100 ohm source, the switch,
+       the amplifier's finite gain and the feedback capacitor's tail, centred over the corners.
      - sampler_track prints the charge gain at +/-0.8 FS at every corner (rows 0.995 to 1.005).
    * - DR6
      - With both Ci cleared the comparator sees exactly zero, and silent devices can leave it balanced.
@@ -80,8 +82,9 @@ First review
    * - DR10
      - The sampler is not auto-zeroed, so 1% of resistor mismatch is 3.5 mV of offset.
      - lesser
-     - The resistors (about 240 um2 each) are sized for it. The sampler amplifier's input pair and
-       mirror are not yet: 8 samples read up to 17 mV (sigma 4.5 mV), and the row is pending.
+     - The resistors (970 um2 each), the input pair (192 um2 a device) and the degenerated mirror
+       are sized for it, with the noise gain at 2: 8 samples read up to 4.66 mV, 30 samples up to
+       5.34 mV (one over 5 mV).
      - int1_offset with its 8 mismatch samples.
    * - DR11
      - Integrator 1's real output steps reach 0.35 V and the node-B switch kicks X.
@@ -163,12 +166,11 @@ freeze once it is drawn. The figures name their runs, and the run folders are th
      - int1_offset reads up to 17.0 mV over its 8 samples against 5 mV. The sampler amplifier's
        pair and mirror, and the 0.35 V across R1, reach the input through the noise gain of 3.3.
      - serious
-     - Not fixed. Degenerated current sinks in place of the sink resistors (noise gain 2) met the
-       row on all 8 samples (3.28 mV at most), but their bias started too late and cm_startup,
-       already met, read 3.2 us to 5 us. Three attempts on the start-up are in Design failures.
-       The row stays pending with its best figure.
-     - int1_offset (8 samples at tt); ``make offset30``, 30 samples, 0.47 mV to 16.7 mV, in
-       Input-referred offset over mismatch.
+     - Fixed: degenerated current sinks in place of the sink resistors (noise gain 2), with a sink
+       bias that settles within the supply ramp, a 192 um2 pair, a degenerated mirror and larger
+       resistors. int1_offset reads 0.35 mV to 4.66 mV over its 8 samples.
+     - int1_offset (8 samples at tt); ``make offset30``, 30 samples, 0.12 mV to 5.34 mV, in
+       Input-referred offset over mismatch; cm_startup at every corner.
    * - F2
      - The noise margin was arithmetic only, 76.2 dB against 76 dB.
      - serious
@@ -183,19 +185,22 @@ freeze once it is drawn. The figures name their runs, and the run folders are th
      - serious
      - A row of our own, int1_settling_extracted_hot, holds the extracted step at ss_cold moved to
        70 C to 80 ns. The extracted step settles in 59.2 ns at ss_cold and 67.8 ns at 70 C. The
-       crossings give 67.8 ns at ss, 1.3 V, 70 C and 74.6 ns at ff, 1.5 V, 70 C with high R and C,
-       both on the extracted integrator.
+       crossings gave 67.8 ns at ss, 1.3 V, 70 C and 74.6 ns at ff, 1.5 V, 70 C with high R and C,
+       both on the extracted integrator, and 74.0 ns and 79.2 ns behind the sampler with current
+       sinks, whose track is slower there.
      - int1_core configuration, int1_settling_extracted and int1_settling_extracted_hot; Crossings of
        the ranges.
    * - F4
-     - Thin margins on met rows: sampler gain 61.5 dB at ff_hot, integrator 2's reset-phase
-       margin 58.0 degrees at ff_hot, phi1-to-phi2 gap 3.41 ns at ff_hot.
+     - Thin margins on met rows: sampler gain 61.5 dB at ff_hot (60.6 dB with the current sinks),
+       integrator 2's reset-phase margin 58.0 degrees at ff_hot (61.7 degrees since its Miller
+       capacitor went to 0.75 pF), phi1-to-phi2 gap 3.41 ns at ff_hot.
      - lesser
      - None kept. Delay inverters at L = 1.65 gave a 3.97 ns gap at ff_hot, and the whole
        modulator then took wrong DAC decisions there. That was the simulator's trapezoidal
        ringing (R5 below), and both lengths now work, so the inverters stay at L = 1.5 and 3.41 ns. The gain and margin rows were left as they are. The crossings show
        integrator 2's reset-phase margin at 54.98 degrees at ss, 0 C, 1.3 V with low R and C, just
-       under 55, and this case is listed there.
+       under 55, and this case was listed there; it reads 58.75 degrees since integrator 2's Miller
+       capacitor went to 0.75 pF.
      - clkgen, sampler_loop and int2_loop at every corner; Crossings of the ranges.
    * - F5
      - The comparator and the clock generator gave almost no reason for their sizes.
@@ -291,15 +296,17 @@ review of that plan found in it, each fixed in the plan and held by a row that e
        of the frozen noise of the sampler in track and of integrator 1 in both phases, 2.5 times
        the input pair's share. They sit in weak inversion near 0.5 V with about twice the pair's gm.
      - serious
-     - Not fixed yet. The plan lowers the loads' noise per microamp within the ff_hot headroom,
-       narrows the sampler's track bandwidth and moves Cs1 toward 2 pF.
+     - The sampler's half is fixed: its loads are degenerated, its Miller capacitor is 2.2 pF
+       and its noise gain 2, so its mirror gives 20% of its track sample and the sampler 37.1 uV
+       at ff_hot (60.1 uV before). Integrator 1's is not: the plan lowers its loads' noise per
+       microamp within the ff_hot headroom and moves Cs1 toward 2 pF.
      - noise bench (noise_uvrms, dr_estimate) at every corner; the model's sndr and dr rows.
    * - R2
      - A load with twice the pair's gm refers its own threshold mismatch to the input at twice
        its size, and the sampler's noise gain of 3.3 multiplies its amplifier's offset by 2.3.
      - serious
-     - Not fixed yet. Current sinks at the summing nodes met the offset (3.28 mV) and failed only
-       because their bias started late, which is a start-up task.
+     - The sampler's half: fixed with current sinks (noise gain 2) and degenerated mirror loads;
+       int1_offset reads 4.66 mV at the worst of 8. Integrator 1's mirror cancels in its reset.
      - int1_offset (8 samples) and cm_startup.
    * - R3
      - ``make modulator`` in a new clone stops with "there is no file
@@ -354,7 +361,8 @@ review of that plan found in it, each fixed in the plan and held by a row that e
    * - R8
      - Integrator 2's reset-phase margin reads 54.98 degrees at ss, 1.3 V, 0 C with low R and C.
      - lesser
-     - Not fixed yet. It is mended when integrator 2 is next changed for power or noise.
+     - Fixed with integrator 2's Miller capacitor at 0.75 pF, which came with its doubled
+       common-mode capacitors: 58.7 degrees there, 61.7 degrees at ff_hot.
      - int2_loop at the crossings (Crossings of the ranges).
    * - NR1
      - Headroom. A first-stage load at a quarter of today's gm spends about 0.25 V more at the
@@ -432,9 +440,10 @@ review of that plan found in it, each fixed in the plan and held by a row that e
      - The sampler slews once Cs1 and its Miller capacitor grow and its current falls, and a
        level-dependent track error is distortion.
      - serious
-     - Shown on a copy: the built sampler into 2 pF gave a sampler cubic of 0.0027 and an SFDR of
-       73 dB at ff_hot. The redesign's sampler has a class AB output stage (88.3 dB), but its
-       charge gain is still low (Front-end redesign for noise and offset).
+     - Shown on a copy: the sampler with sink resistors into 2 pF gave a sampler cubic of 0.0027
+       and an SFDR of 73 dB at ff_hot. The built sampler with current sinks (80 uA, 2.2 pF) rang in
+       track against its larger pair's gate and read a cubic of -0.0053 into 1 pF; 0.5 pF across R2
+       took it to -0.0006 and the SFDR to 85.2 dB at ff_hot. Into 2 pF it is not run yet.
      - sampler_track at +/-0.8 FS, the model's sfdr and sndr rows, int1_step.
    * - NR8
      - Degeneration under the low-voltage mirror has about 0.15 V, under 1 dB on integrator 1.
@@ -446,6 +455,19 @@ review of that plan found in it, each fixed in the plan and held by a row that e
      - The low-voltage mirror's regular nfet loads raise the sampler's flicker, which no reset
        cancels.
      - lesser
-     - The low-voltage mirror goes into integrator 1 only. The redesign's sampler keeps lvt loads at
-       96 um2, with the noise gain at 2 (flicker 5.4 uV at ff_hot on a copy).
+     - The low-voltage mirror goes into integrator 1 only. The built sampler keeps lvt loads
+       (56 um2 over 0.05 V of degeneration) with the noise gain at 2: the flicker term reads
+       4.7 uV at ff_hot.
      - the noise bench's flicker term and int1_offset.
+   * - NR10
+     - The sampler's charge gain at the crossings with high R and C reads 1.0117 at ff, 1.5 V,
+       70 C and 1.0065 at ss, 1.3 V, 70 C, over the 1.005 row, while the sign-off corners read
+       0.9967 to 1.0034. The static gain there is 0.9986 (a DC sweep), so the excess is the
+       track's dynamics: without the feedback capacitor the same crossing reads 0.984, with
+       0.3 pF 1.013, with 0.5 pF 1.010 (the model's sampler curve).
+     - serious
+     - Not fixed. The track loop, the summing node's pole and the feedback capacitor's zero move
+       apart with R and C and with the devices, and the crossings are outside sign-off. A track
+       loop whose damping does not rest on CF R2 matching the summing node's pole is the fix
+       to look for, together with the 2 pF load of integrator 1's redesign.
+     - sampler_track at the crossings (Crossings of the ranges).

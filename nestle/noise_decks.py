@@ -285,12 +285,12 @@ def amplifier_classes(leaves, block):
     """Leaf paths of one amplifier's device classes, found from terminals rather than names.
 
     Second stage: transistors between a half's output and a supply. Pair drain: a second-stage gate
-    that another transistor's channel also touches (D2). Tail: the far end of a transistor from a
-    pair drain, when that end is not a supply. Pair: transistors from a tail to another node that
-    is not a supply (a dummy shorted to the tail is not one), whose far ends are the pair drains.
-    Load: nfets on a pair drain outside the pair. Poly resistors with an end on a pair drain (the
-    Miller resistor) join the second stage, and the block's other resistors make the resistor
-    class. Drain and source are taken alike, since an extracted netlist may swap them. Returns the
+    that another transistor's channel also touches (D2). Tail: the far end of a pfet from a pair
+    drain, when that end is not a supply. Pair: transistors from a tail to another node that is
+    not a supply (a dummy shorted to the tail is not one), whose far ends are the pair drains.
+    Load: nfets on a pair drain outside the pair, with poly resistors on their far ends (source
+    degeneration). Poly resistors with an end on a pair drain (the Miller resistor) join the
+    second stage, and the block's other resistors make the resistor class. Drain and source are taken alike, since an extracted netlist may swap them. Returns the
     classes and the pair's gates.
     """
     instance, outputs = AMPLIFIERS[block]
@@ -299,20 +299,22 @@ def amplifier_classes(leaves, block):
     second = [e for e in transistors if set(e.channel) & set(outputs) and set(e.channel) & set(SUPPLIES)]
     others = [e for e in transistors if e not in second]
     drains = {e.nodes[1] for e in second} & {n for e in others for n in e.channel}
-    tails = {e.across(d) for d in drains for e in others if d in e.channel} - set(SUPPLIES)
+    tails = {e.across(d) for d in drains for e in others if d in e.channel and "pfet" in e.model} - set(SUPPLIES)
     pair = [e for e in transistors if any(t in e.channel and e.across(t) not in (t, *SUPPLIES) for t in tails)]
     pair_drains = {e.across(t) for e in pair for t in tails if t in e.channel}
     load = [e for e in others if "nfet" in e.model and e not in pair and set(e.channel) & pair_drains]
     resistors = [e for e in inside if e.resistor]
     miller = [e for e in resistors if set(e.nodes[:2]) & pair_drains]
+    load_sources = {e.across(d) for e in load for d in pair_drains if d in e.channel} - set(SUPPLIES) - pair_drains
+    degeneration = [e for e in resistors if set(e.nodes[:2]) & load_sources]
     if len(tails) != len(outputs) or not (pair and load and second):
         raise NoiseRunError(f"{instance}: the terminals from {', '.join(outputs)} give {len(tails)} tails, "
                             f"{len(pair)} pair, {len(load)} load and {len(second)} second-stage devices")
     classes = {
-        "load": [e.path for e in load],
+        "load": [e.path for e in load + degeneration],
         "pair": [e.path for e in pair],
         "second_stage": [e.path for e in second + miller],
-        "resistors": [e.path for e in resistors if e not in miller],
+        "resistors": [e.path for e in resistors if e not in miller and e not in degeneration],
     }
     return classes, sorted({e.nodes[1] for e in pair})
 

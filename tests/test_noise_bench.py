@@ -256,6 +256,17 @@ class DeviceClasses(unittest.TestCase):
             "m.xint1.x11.msky130_fd_pr__nfet_01v8_lvt", "m.xint1.x23.msky130_fd_pr__nfet_01v8_lvt", "rsrc"])
         self.assertAlmostEqual(rest[2][1], 0.36 / 65.22, delta=1e-4)
 
+    def test_degenerated_loads(self):
+        # The first half's loads reach VSS through poly resistors: those join the load class, and
+        # the loads' far ends are not taken for tails.
+        subckts, top = noise_decks.parse_netlist((CASES / "noise_classes_degenerated.spice").read_text())
+        classes, gates = noise_decks.amplifier_classes(noise_decks.flatten(subckts, top), "int1")
+        self.assertEqual(sorted(classes["load"]), ["xint1.x16", "xint1.x17", "xint1.x24", "xint1.x25",
+                                                   "xint1.x4", "xint1.x5"])
+        self.assertEqual(sorted(classes["pair"]), ["xint1.x1", "xint1.x13", "xint1.x14", "xint1.x2"])
+        self.assertEqual(sorted(classes["resistors"]), ["xint1.x10", "xint1.x22"])
+        self.assertEqual(gates, ["vicm", "xn", "xp"])
+
     def test_amplifier_not_found(self):
         leaves = [e for e in self.leaves if e.path not in ("xint1.x6", "xint1.x7")]
         with self.assertRaisesRegex(noise_decks.NoiseRunError, "1 tails"):

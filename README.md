@@ -31,8 +31,9 @@ The loop coefficients are a1 = b1 = 1/4, a2 = 1/2 and b2 = 1/4. Integrator 1 tak
 of the cycle before (held in latch L2) and integrator 2 the newest one, which gives a noise
 transfer function of (1 - z^-1)^2. The opamp inputs and reset level sit at VICM = 0.35 V, the
 outputs at 0.45 V, so the NMOS that cuts each integrating capacitor from the virtual ground never
-forward-biases. A sink resistor at each sampler summing node lifts its tracked level from about
-0 V to 0.45 V. Level-shift capacitors cancel the remaining common-mode step each cycle, and
+forward-biases. A current sink at each sampler summing node, biased from a loop that holds VICM
+across a poly reference so that it draws 0.45 V / R1, lifts the tracked level from about 0 V to
+0.45 V and keeps the sampler's noise gain at 2. Level-shift capacitors cancel the remaining common-mode step each cycle, and
 capacitive common-mode feedback pulls the integrator outputs back to 0.45 V.
 
 ## Ports
@@ -64,32 +65,32 @@ held. The [datasheet](doc/datasheet.md) gives the same figures for the team that
 
 | Figure | Bench | Source | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Bitstream density, +0.3 FS DC, 256 cycles from reset | modulator | extracted | 0.3047 | 0.3047 | 0.3047 | 0.28 to 0.32 |
-| Power from VDD and VREF, last 128 cycles | modulator | extracted | 0.965 mW | - | - | 1.2 mW |
+| Bitstream density, +0.3 FS DC, 256 cycles from reset | modulator | extracted | 0.3047 | 0.3047 | 0.2969 | 0.28 to 0.32 |
+| Power from VDD and VREF, last 128 cycles | modulator | extracted | 1.058 mW | - | - | 1.2 mW |
 | DAC of integrator 1 against the decision before, errors | modulator | extracted | 0 | 0 | 0 | 0 |
 | Integrator 1 opamp DC gain | int1_loop | extracted | 65.4 dB | 65.9 dB | 62.5 dB | 60 dB |
-| Integrator 1 phase margin, integrating / reset | int1_loop | extracted | 83 / 66 deg | 86 / 69 deg | 78 / 61 deg | 55 deg |
+| Integrator 1 phase margin, integrating / reset | int1_loop | extracted | 83 / 65 deg | 87 / 68 deg | 78 / 61 deg | 55 deg |
 | Integrator 2 opamp DC gain | int2_loop | extracted | 65.1 dB | 65.7 dB | 61.9 dB | 60 dB |
-| Integrator 2 phase margin, integrating / reset | int2_loop | extracted | 81 / 62 deg | 84 / 66 deg | 77 / 58 deg | 55 deg |
-| Sampler amplifier DC gain | sampler_loop | extracted | 64.9 dB | 65.6 dB | 61.5 dB | 60 dB |
-| Sampler phase margin, track / reset | sampler_loop | extracted | 73 / 67 deg | 76 / 73 deg | 71 / 63 deg | 55 deg |
-| Integrator 1 settling, 200 mV step to 0.2 mV, whole chain | int1_step | extracted | - | 59.2 ns | - | 80 ns |
+| Integrator 2 phase margin, integrating / reset | int2_loop | extracted | 85 / 66 deg | 88 / 70 deg | 81 / 62 deg | 55 deg |
+| Sampler amplifier DC gain | sampler_loop | extracted | 67.2 dB | 68.5 dB | 60.6 dB | 60 dB |
+| Sampler phase margin, track / reset | sampler_loop | extracted | 86 / 76 deg | 95 / 75 deg | 78 / 74 deg | 55 deg |
+| Integrator 1 settling, 200 mV step to 0.2 mV, whole chain | int1_step | extracted | - | 69.3 ns | - | 80 ns |
 | The same, integrator 1 alone (int1_core configuration) | int1_step | extracted | - | 58.6 ns | - | 80 ns |
 | The same at ss, 1.3 V, 70 C, integrator 1 alone | int1_step | extracted | - | 67.0 ns | - | 80 ns (own row) |
-| Common mode within 10 mV after a 1 us supply ramp | cm_startup | extracted | 1.44 us | 1.15 us | 0.17 us | 2 us |
-| Sampler tracked level, 0 and +/-0.8 FS | sampler_track | extracted | 0.253 V to 0.654 V | 0.253 V to 0.654 V | 0.254 V to 0.653 V | 0.2 V to 0.7 V |
-| Sampler charge gain at +/-0.8 FS | sampler_track | extracted | 1.0018 | 1.0027 | 0.9973 | 0.995 to 1.005 |
-| Input-referred offset, 8 mismatch samples | int1_offset | extracted | 16.5 mV worst | - | - | 5 mV, not met |
-| SNDR at -6 dBFS | model | model | 64.4 dB | 65.3 dB | 63.4 dB | 68 dB, not met |
-| Dynamic range, SNDR at -60 dBFS + 60 dB | model | model | 70.3 dB | 71.1 dB | 69.2 dB | 76 dB, not met |
-| SFDR at -6 dBFS, spurs without noise | model | model | 93.6 dB | 82.4 dB | 95.5 dB | 80 dB |
-| In-band noise and distortion at -60 dBFS | model | model | 106.5 uV | 97.7 uV | 119.6 uV | 35 uV (stretch) |
-| Density gap, model against transistors, 256 cycles at +0.3 FS | agreement | model, extracted | 0 | 0 | 0 | 0.015 |
+| Common mode within 10 mV after a 1 us supply ramp | cm_startup | extracted | 0.85 us | 1.44 us | 1.64 us | 2 us |
+| Sampler tracked level, 0 and +/-0.8 FS | sampler_track | extracted | 0.244 V to 0.646 V | 0.241 V to 0.643 V | 0.244 V to 0.642 V | 0.2 V to 0.7 V |
+| Sampler charge gain at +/-0.8 FS | sampler_track | extracted | 1.0028 | 1.0034 | 0.9967 | 0.995 to 1.005 |
+| Input-referred offset, 8 mismatch samples | int1_offset | extracted | 4.66 mV worst | - | - | 5 mV |
+| SNDR at -6 dBFS | model | model | 65.5 dB | 66.6 dB | 64.3 dB | 68 dB, not met |
+| Dynamic range, SNDR at -60 dBFS + 60 dB | model | model | 71.4 dB | 72.2 dB | 70.3 dB | 76 dB, not met |
+| SFDR at -6 dBFS, spurs without noise | model | model | 90.9 dB | 91.8 dB | 85.2 dB | 80 dB |
+| In-band noise and distortion at -60 dBFS | model | model | 94.3 uV | 85.7 uV | 105.8 uV | 35 uV (stretch) |
+| Density gap, model against transistors, 256 cycles at +0.3 FS | agreement | model, extracted | 0 | 0 | 0.0078 | 0.015 |
 | Logic bench failures / unknown outputs after reset | logic_bench | RTL, Icarus | 0 / 0 | - | - | 0 / 0 |
 | Logic worst slack, slow / fast Liberty, 5% derate, each at its corner's gap | flow | routed, OpenROAD | 1.33 / 0.22 ns | - | - | 0 ns |
 | Logic routing and DRC violations | flow | routed, OpenROAD | 0 | - | - | 0 |
-| In-band noise, input-referred, differential | noise | .noise estimate | 103.4 uV | 93.5 uV | 117.4 uV | |
-| Dynamic range from that noise and the ideal loop | noise | .noise estimate | 70.6 dB | 71.5 dB | 69.5 dB | 76 dB (own row), not met |
+| In-band noise, input-referred, differential | noise | .noise estimate | 90.5 uV | 81.6 uV | 102.8 uV | |
+| Dynamic range from that noise and the ideal loop | noise | .noise estimate | 71.8 dB | 72.7 dB | 70.7 dB | 76 dB (own row), not met |
 | VICM from VREF | bias | schematic | 349.98 mV | 349.98 mV | 349.98 mV | 345 mV to 355 mV |
 | Clock non-overlap, phi1 to phi2 / phi2 to phi1 | clkgen | schematic | 4.3 / 4.4 ns | 6.2 / 6.3 ns | 3.4 / 3.5 ns | 3 ns to 8 ns |
 | Comparator strobe after phi1 falls | clkgen | schematic | 1.7 ns | 2.5 ns | 1.3 ns | 1 ns to 3 ns |
@@ -111,12 +112,15 @@ the dynamic-range estimate, so they stand in signoff/pending. SFDR is read from 
 samples, because with them the largest in-band bin of a 65536-sample record is a noise bin rather
 than a spur (Real-number model, Figures).
 
-The offset row is not met. The sampler amplifier is not auto-zeroed, and its offset reaches the
-input through the noise gain of 3.3 (Input-referred offset over mismatch holds a 30-sample run).
-The dynamic range estimate is about 6 dB short, because the amplifiers' mirror devices add as much
-noise as their input pairs. Both stand in signoff/pending with their best figures. A redesign of the
-sampler and integrator 1, simulated on working copies, meets the noise rows at about 1.1 mW but
-still misses other rows, and Front-end redesign for noise and offset records it. The crossings of the supply, temperature and R and C ranges are in
+The offset row is met, with 4.66 mV at the worst of its 8 samples against 5 mV. The sampler
+amplifier is not auto-zeroed, but current sinks at its summing nodes keep its noise gain at 2, so
+the input pair's offset reaches the input once, and its pair, degenerated mirror and resistors are
+sized for it (Input-referred offset over mismatch holds a 30-sample run). The dynamic range
+estimate is 5.3 dB short at ff_hot, where integrator 1 gives 94.0 uV and the sampler 37.1 uV of
+the 102.8 uV total (.noise estimates, added in power). It stands in
+signoff/pending with its best figure. The sampler is redesigned (Front-end redesign for noise and
+offset); integrator 1's redesign, which read 45.5 uV on a working copy, is the next step. The
+crossings of the supply, temperature and R and C ranges are in
 Crossings of the ranges, and the review of the first cut is the last table of the design review.
 
 ## Using it
@@ -139,7 +143,7 @@ Longer runs stay out of CI: `make offset30` (30 mismatch samples), `make crossin
 crossings in corners/crossings.toml), `make gap165` (the clock generator's delay inverters at
 L = 1.65 in a copy of the tree, recorded in Reset release), `make step350` (a 350 mV step at ss_cold), `make longruns`
 (the model's SNDR against input level, largest stable input, overload recovery and the crossings,
-recorded in doc/longer_runs.md), `make seeds` (the model's SNDR and dynamic range over three noise seeds at ff_hot, written to doc/model_seeds.md, not yet run) and `make budget` (the paper error budget). `make layout_png` draws doc/int1_core_layout.png from the GDS.
+recorded in doc/longer_runs.md), `make seeds` (the model's SNDR and dynamic range over three noise seeds at ff_hot, written to doc/model_seeds.md) and `make budget` (the paper error budget). `make layout_png` draws doc/int1_core_layout.png from the GDS.
 
 | Folder | Contents |
 |---|---|

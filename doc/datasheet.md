@@ -75,20 +75,20 @@ are estimates too.
 
 | Parameter | Bench | Source | tt | ss_cold | ff_hot | Specification |
 |---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 1015.625 Hz, 20 kHz band | model | model | 64.4 dB | 65.3 dB | 63.4 dB | 68 dB, not met |
-| Dynamic range (SNDR at -60 dBFS + 60 dB) | model | model | 70.3 dB | 71.1 dB | 69.2 dB | 76 dB, not met |
-| SFDR, -6 dBFS, spurs without noise | model | model | 93.6 dB | 82.4 dB | 95.5 dB | 80 dB |
-| In-band noise and distortion at -60 dBFS, input-referred | model | model | 106.5 uVrms | 97.7 uVrms | 119.6 uVrms | 35 uVrms (stretch) |
-| In-band noise, input-referred, differential | noise | .noise estimate | 103.4 uVrms | 93.5 uVrms | 117.4 uVrms | |
-| Bitstream density at +0.3 FS, 256 cycles from reset | modulator | extracted | 0.3047 | 0.3047 | 0.3047 | 0.28 to 0.32 |
-| Density, model against transistors, same 256 cycles | agreement | model and extracted | 0 | 0 | 0 | 0.015 |
-| Power from VDD and VREF | modulator | extracted | 0.965 mW | - | - | 1.2 mW |
-| Input-referred offset, 8 mismatch samples | int1_offset | extracted | 2.9 mV to 16.5 mV | - | - | 5 mV, not met |
-| Integrator 1 settling, 200 mV step to 0.2 mV, whole chain / integrator 1 alone | int1_step | extracted | - | 59.2 / 58.6 ns | - | 80 ns |
-| Common mode settled after a 1 us supply ramp | cm_startup | extracted | 1.44 us | 1.15 us | 0.17 us | 2 us |
-| Smallest opamp DC gain (sampler) | sampler_loop | extracted | 64.9 dB | 65.6 dB | 61.5 dB | 60 dB |
-| Smallest phase margin (integrator 2, reset phase) | int2_loop | extracted | 62.5 deg | 66.4 deg | 58.1 deg | 55 deg |
-| Sampler charge gain at +/-0.8 FS | sampler_track | extracted | 1.0018 | 1.0027 | 0.9973 | 0.995 to 1.005 |
+| SNDR, -6 dBFS, 1015.625 Hz, 20 kHz band | model | model | 65.5 dB | 66.6 dB | 64.3 dB | 68 dB, not met |
+| Dynamic range (SNDR at -60 dBFS + 60 dB) | model | model | 71.4 dB | 72.2 dB | 70.3 dB | 76 dB, not met |
+| SFDR, -6 dBFS, spurs without noise | model | model | 90.9 dB | 91.8 dB | 85.2 dB | 80 dB |
+| In-band noise and distortion at -60 dBFS, input-referred | model | model | 94.3 uVrms | 85.7 uVrms | 105.8 uVrms | 35 uVrms (stretch) |
+| In-band noise, input-referred, differential | noise | .noise estimate | 90.5 uVrms | 81.6 uVrms | 102.8 uVrms | |
+| Bitstream density at +0.3 FS, 256 cycles from reset | modulator | extracted | 0.3047 | 0.3047 | 0.2969 | 0.28 to 0.32 |
+| Density, model against transistors, same 256 cycles | agreement | model and extracted | 0 | 0 | 0.0078 | 0.015 |
+| Power from VDD and VREF | modulator | extracted | 1.058 mW | - | - | 1.2 mW |
+| Input-referred offset, 8 mismatch samples | int1_offset | extracted | 0.35 mV to 4.66 mV | - | - | 5 mV |
+| Integrator 1 settling, 200 mV step to 0.2 mV, whole chain / integrator 1 alone | int1_step | extracted | - | 69.3 / 58.6 ns | - | 80 ns |
+| Common mode settled after a 1 us supply ramp | cm_startup | extracted | 0.85 us | 1.44 us | 1.64 us | 2 us |
+| Sampler amplifier DC gain (the smallest at ff_hot) | sampler_loop | extracted | 67.2 dB | 68.5 dB | 60.6 dB | 60 dB |
+| Smallest phase margin (integrator 1, reset phase) | int1_loop | extracted | 65.2 deg | 68.2 deg | 61.1 deg | 55 deg |
+| Sampler charge gain at +/-0.8 FS | sampler_track | extracted | 1.0028 | 1.0034 | 0.9967 | 0.995 to 1.005 |
 | Clock non-overlap, smaller of the two | clkgen | schematic | 4.3 ns | 6.2 ns | 3.4 ns | 3 ns to 8 ns |
 | Comparator decision after the strobe | comparator | schematic | 2.0 ns | 2.7 ns | 2.5 ns | 4 ns |
 | Logic bench failures, unknown outputs after reset | logic_bench | RTL (Icarus) | 0, 0 | - | - | 0, 0 |
@@ -134,16 +134,16 @@ matched):
 
 ## Known limitations
 
-The SNDR and dynamic-range rows are not met. The in-band noise, a .noise estimate of about
-100 uVrms, is twice what the noise budget assumed, because the amplifiers' mirror devices add as
-much noise as their input pairs. A redesign of the sampler and integrator 1 that reaches about
-50 uVrms at ff_hot within the power row has been simulated but is not in this release (Front-end
-redesign for noise and offset).
+The SNDR and dynamic-range rows are not met. The in-band noise, a .noise estimate of 81.6 uVrms to
+102.8 uVrms over the corners, is nearly twice what the noise budget assumed, because the
+amplifiers' mirror devices add as much noise as their input pairs; integrator 1 gives 94.0 uVrms
+of it at ff_hot. Integrator 1's redesign, which reached 45.5 uVrms at ff_hot within the power row
+on a working copy, is not in this release (Front-end redesign for noise and offset).
 
-The offset row is not met. The sampler amplifier is not auto-zeroed, and its offset reaches the
-input through the noise gain of 3.3 that the sink resistors set. Over 30 mismatch samples the
-input-referred offset lies between 0.47 mV and 16.7 mV (Input-referred offset over mismatch).
-The microcontroller must remove it in the digital domain, after the decimation filter.
+The sampler amplifier is not auto-zeroed. Its current sinks keep its noise gain at 2, so its
+input pair's offset reaches the input once. Over 30 mismatch samples the input-referred offset
+lies between 0.12 mV and 5.34 mV, one of them over the 5 mV row (Input-referred offset over
+mismatch). The microcontroller may remove it in the digital domain, after the decimation filter.
 
 The model is a sampled-data model. It carries each block's gain, curvature, settling, offset and
 noise as the transistor runs give them at each corner, but no mismatch, and the noise it adds is

@@ -66,8 +66,10 @@ control block after the transient.
 With mismatch, 8 samples of int1_offset read 2.9 mV to 17.0 mV (sigma 4.5 mV) against the
 5 mV row. Cause: the sampler amplifier is not auto-zeroed, and its input pair (96 um2 a device)
 and mirror (56 um2) reach the input multiplied by the noise gain of 3.3. Larger devices load the
-summing node, whose pole already sits near 40 MHz against 6 kOhm. Not fixed yet. The row
-stands in signoff/pending with its best figure.
+summing node, whose pole already sits near 40 MHz against 6 kOhm. Fixed since: current sinks
+set the noise gain to 2 (so the pair's offset reaches the input once), the pair is 192 um2 a
+device, the mirror loads are degenerated and R1 and R2 are 970 um2 each (Input-referred offset
+over mismatch).
 
 ## Current sinks at the sampler's summing nodes: start-up too slow
 To cut the sampler's noise gain from 3.3 to 2, the sink resistors were replaced by degenerated
@@ -86,9 +88,12 @@ attempts on the sink bias did not hold every corner:
 3. The same split at 0.38 and 0.25 of the capacitance to VDD: 3.2 us to 3.8 us, then 0.56 us at
    tt and 1.83 us at ss, 0 C, 1.3 V, but no settling at ff, 70 C, 1.5 V.
 
-The sampler keeps its sink resistors, which hold cm_startup at every corner, and int1_offset stays
-pending with its best figure. A sink that is right from the first cycle (a start-up that holds the
-sampler in reset until the bias is up) is the next step.
+Fixed since, in the sampler now built: the sink bias's error amplifier has a degenerated pair
+(8 uA with 0.8 pF at its output), so it slews at start-up at the rate its loop bandwidth allows,
+and it drives a current stage and a PMOS mirror rather than the sinks' gates, whose 4.7 pF then
+hang on the replica's low impedance outside the loop. The tracked level reaches 0.43 V by 1.0 us
+to 1.4 us of a 1 us supply ramp, and cm_startup is met at every corner once integrator 2's common
+mode recovers faster (below).
 
 ## Sampler ringing in track with a small Miller zero resistor
 With the sinks above and a 2.5 pF Miller capacitor, sampler_track read a charge gain of 0.938 at
@@ -215,3 +220,38 @@ a charge gain of 0.978 at tt and 0.943 at ss_cold with Cs1 at 2 pF, where it had
 20 ns, so 90 ns of track leave a fixed fraction of each step, and the heavier load slows it more.
 Cutting the capacitor to 0.13 pF let the track ring, and the gain read 0.940 at ff_hot. Not fixed:
 the redesign is not in the circuits.
+
+## Integrator 2's common mode after the sampler's sinks came up faster
+With the current sinks biased as in Current sinks at the sampler's summing nodes (now fixed),
+cm_startup read 1.25 us at tt, 2.03 us at ss_cold and 2.42 us at ff_hot (schematic). The trace
+showed integrator 1 inside 0.45 V +/-10 mV from about 1 us, while integrator 2's common mode dipped
+to 0.374 V as integrator 1's fell quickly and recovered by only 0.8 a cycle. Fix: integrator 2's
+common-mode capacitors doubled to 0.3 pF each, its level shift with them (0.086 pF), and its Miller
+capacitor at 0.75 pF for its reset-phase margin: 0.17 us, 1.25 us and 1.44 us.
+
+## Sink bias off by 17 mV at ff, 70 C
+The first sink bias held its node N 8 mV above VICM at tt and 17 mV at ff, 70 C, so the tracked
+level read 0.462 V there. Cause: the error amplifier's output D, which drives the current stage,
+sat about 0.1 V from its mirror's diode E, and the degenerated pair has too little gain to hide the
+mirror's unequal drains. Fix: the current stage at the mirror's current density (2.5 um by 2 um),
+so D sits at E. N is now within 0.3 mV of VICM, and the replica's resistor is drawn 2.9% long to
+centre the tracked level (0.444 V to 0.450 V).
+
+## Sampler gain and charge gain with degenerated loads at ff, 70 C
+0.1 V across resistors under the sampler amplifier's mirror loads cut the offset (sigma 2.4 mV
+against 3.4 mV over 200 DC mismatch draws), but at ff, 70 C D1 rose to 0.60 V against a tail at
+0.72 V, and the second stage's gate D2 sat 0.1 V below D1. sampler_track read a charge gain of
+0.982 and sampler_loop a gain of 60.0 dB there. Fix: 0.05 V of degeneration, and M6 at 1.75 times
+the loads' current density (96 um by 1.5 um) so that D2 sits near D1: gain 60.6 dB, charge gain
+0.997 to 1.003 over the corners.
+
+## Sampler track ringing from the input pair's gate
+With the 192 um2 pair, sampler_loop's track margin fell to 57.7 degrees at ff, 70 C, and the
+model's sampler curve there read a cubic term of -0.0053 (the design before it: -0.0004), so its
+SFDR row read 76.4 dB against 80 dB. The tracked difference undershot by 87 mV 40 ns into phi1
+and was still 11 mV from its final value 16 ns before phi1 fell. Cause: about 1.1 pF of gate at
+the summing node against R1 || R2 = 10 kOhm puts a pole near 15 MHz, at the loop's crossover.
+Fix: 0.5 pF across R2, whose zero sits on that pole (CF R2 near C_S R1 || R2): track margin 78
+degrees at ff, 70 C, cubic -0.0006. 0.7 pF damped it as well but left an R2 CF tail that took the
+charge gain to 0.991 at ss, 0 C, and R2 is drawn 0.15% longer to centre the charge gain over the
+corners.

@@ -1,12 +1,14 @@
 # Front-end redesign for noise and offset
 
-The built front end misses the dynamic-range rows by about 6 dB and the offset row by a factor of
-three (README, Results). This record holds the redesign of the sampler and integrator 1 that was
-simulated on working copies of this tree. It is not in the circuits yet, because the combination
-that meets the noise rows still misses other rows that are met today (listed below). Every figure
-here comes from `signoff sim signoff/nestle_sigma.toml BENCH --corner CORNER` on such a copy, and
-says whether integrator 1 was its schematic or its redrawn layout, extracted. Noise figures are
-.noise estimates from the noise bench, not a periodic noise analysis.
+The front end with sink resistors at the sampler missed the dynamic-range rows by about 6 dB and
+the offset row by a factor of three. This record holds the redesign of the sampler and
+integrator 1. The sampler with current sinks is built and meets the offset row (Sampler, below).
+Integrator 1's redesign was simulated and drawn on working copies of this tree and is not in the
+circuits yet, because with it the combination that meets the noise rows still missed other rows
+that are met today. Figures of working copies come from `signoff sim signoff/nestle_sigma.toml
+BENCH --corner CORNER` on such a copy and say whether integrator 1 was its schematic or its
+redrawn layout, extracted. Noise figures are .noise estimates from the noise bench, not a periodic
+noise analysis.
 
 ## Integrator 1
 
@@ -47,13 +49,52 @@ the extracted netlist (65.8 ns and 49.0 ns on the schematic).
 
 ## Sampler
 
-With Cs1 at 2 pF the built sampler no longer tracks linearly at the top of its swing, so the
-model's SFDR falls to 73 dB at ff_hot. A sampler with current sinks at the summing nodes (noise
-gain 2 instead of 3.3) was drawn up with a bias that forces VICM across eight R1 units, a
-400 um2 pair, lvt loads at 96 um2, a class AB output stage and a 3.1 pF Miller capacitor. With it
-and the redesigned integrator 1 extracted, the run at ff_hot gave the model SNDR 70.4 dB, SFDR
-88.3 dB and dynamic range 76.6 dB, and the noise bench 49.8 uV (76.9 dB) at ff_hot, 43.7 uV at tt
-and 39.1 uV at ss_cold. The same run missed rows that are met today:
+The sampler is now built with current sinks (circuits/sampler.spice), into integrator 1 as it is
+drawn today (Cs1 of 1 pF). Each summing node has a degenerated lvt NMOS sink (108 um by 4 um over
+8.9 kOhm of poly) that draws 0.45 V / R1, so the tracked level stays at 0.45 V and the
+amplifier's noise gain is 2 instead of 3.3. A small loop holds VICM across 3.5 R1 of poly and a
+PMOS mirror copies that current into a replica of the sinks, so their current follows the sheet
+resistance; its error amplifier has a degenerated pair and drives a current stage, not the sinks'
+gates, so it slews to its final value within the supply ramp. The amplifier has a 192 um2 input
+pair, mirror loads over 0.05 V of degeneration, 80 uA and 2.2 pF in its second stage, and 0.5 pF
+across R2, whose zero cancels the summing node's pole from the larger pair. Integrator 2's
+common-mode capacitors are doubled, because its common mode recovered too slowly behind the
+faster integrator 1 (Design failures).
+
+Figures of `signoff run signoff/nestle_sigma.toml` on this tree (integrator 1 extracted, the
+sampler schematic), against the sampler with sink resistors in the sign-off run before it:
+
+| Figure | Corner | Sink resistors | Current sinks |
+|---|---|---|---|
+| int1_offset, worst of 8 | tt | 16.5 mV | 4.66 mV |
+| noise bench, sampler's share | ff_hot | 60.1 uV | 37.1 uV |
+| noise bench, total (dr_estimate) | ff_hot | 117.4 uV (69.5 dB) | 102.8 uV (70.7 dB) |
+| model SNDR / dynamic range | ff_hot | 63.2 dB / 69.2 dB | 64.3 dB / 70.3 dB |
+| model SFDR | ff_hot, ss_cold | 95.5 dB, 82.4 dB | 85.2 dB, 91.8 dB |
+| sampler_gain | ff_hot | 61.5 dB | 60.6 dB |
+| sampler charge gain | over corners | 0.9973 to 1.0027 | 0.9967 to 1.0034 |
+| int1_step, whole chain | ss_cold | 59.2 ns | 69.3 ns |
+| cm_startup | worst corner | 1.44 us | 1.64 us (ff_hot) |
+| power | tt | 0.965 mW | 1.058 mW |
+
+The sampler's noise now splits at ff_hot into its resistors (27% of its track sample), its
+mirror (20%), the sinks and the rest (17%), and 63% of the track sample's variance lies above its
+crossover. The remaining noise is integrator 1's, 94.0 uV at ff_hot.
+
+The sampler has not yet been run into integrator 1's redesigned 2 pF sampling capacitors. The
+first cut with a class AB output and a 1.1 pF feedback capacitor did not track it linearly
+(below), and the built sampler's 0.5 pF feedback capacitor sets an R2 CF tail that already costs
+about 0.3% of charge gain at ss_cold into 1 pF.
+
+### Earlier working copy
+
+With Cs1 at 2 pF the sampler with sink resistors no longer tracks linearly at the top of its
+swing, so the model's SFDR falls to 73 dB at ff_hot. A sampler with current sinks at the summing
+nodes (noise gain 2 instead of 3.3) was drawn up with a bias that forces VICM across eight R1
+units, a 400 um2 pair, lvt loads at 96 um2, a class AB output stage and a 3.1 pF Miller
+capacitor. With it and the redesigned integrator 1 extracted, the run at ff_hot gave the model
+SNDR 70.4 dB, SFDR 88.3 dB and dynamic range 76.6 dB, and the noise bench 49.8 uV (76.9 dB) at
+ff_hot, 43.7 uV at tt and 39.1 uV at ss_cold. The same run missed rows that are met today:
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -65,15 +106,16 @@ and 39.1 uV at ss_cold. The same run missed rows that are met today:
 The charge gain is the sampler's feedback capacitor (1.1 pF across R2), which sets a track time
 constant near 20 ns, and cutting it to 0.13 pF made the track ring (0.940 at ff_hot), as in
 Sampler ringing in track (Design failures). The start-up row moves from corner to corner with
-each sampler (1.83 us at ss_cold with this one, 2.03 us with the built one), so integrator 1's
-common-mode loop needs more margin: three 0.5 pF units for each common-mode capacitor read
-1.44 us at tt and ss_cold on the schematic, but put the extracted step at 83.4 ns and 84.5 ns,
-over the 80 ns row.
+each sampler (1.83 us at ss_cold with this one, 2.03 us with the one with sink resistors), so
+integrator 1's common-mode loop needs more margin: three 0.5 pF units for each common-mode
+capacitor read 1.44 us at tt and ss_cold on the schematic, but put the extracted step at 83.4 ns
+and 84.5 ns, over the 80 ns row.
 
 ## Next steps
 
-The numbers above put every noise row within reach at about 1.1 mW. What remains is a sampler
-whose track settles linearly into 2 pF without the feedback capacitor's time constant (a faster
-loop at the same Miller capacitor, or the feedback capacitor with a smaller R2), integrator 1's
+Integrator 1's redesign is the step that the noise rows wait for: 45.5 uV at ff_hot on a working
+copy against 94.0 uV as built. It needs the sampler to track 2 pF linearly (more second-stage
+current or a class AB stage, and CF sized again against the slower tail), integrator 1's
 common-mode loop with more margin at the same settling (three units with the Miller capacitor at
-2.4 pF is the next copy to run), and the offset's last 10%.
+2.4 pF is the next copy to run), and its layout redrawn, with offset and start-up held as they are
+now.
