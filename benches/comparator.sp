@@ -32,6 +32,8 @@ cwd d 0 15f
 cwdb db 0 10f
 
 .control
+set wr_singlescale
+set wr_vecnames
 tran 0.02n 2639.0625n
 let vh = v(vdd)[0]/2
 meas tran reset_d find v(d) at=190n
@@ -64,7 +66,7 @@ while k <= 12
       let bad = 1
     end
   end
-  let moved = abs(dnow - dpre) > vh
+  let moved = abs(dnow - dpre) gt vh
   if bad > 0.5
     let errors = errors + 1
   end
@@ -79,5 +81,9 @@ while k <= 12
 end
 let decide_ns = worst*1e9
 print decide_ns errors reset_d
+* PHC and D for comparator_post.py, which counts strobes where D moves after the decision
+let phc = v(phc)
+let d = v(d)
+wrdata comparator.dat phc d
 .endc
 .end

@@ -471,3 +471,9 @@ review of that plan found in it, each fixed in the plan and held by a row that e
        loop whose damping does not rest on CF R2 matching the summing node's pole is the fix
        to look for, together with the 2 pF load of integrator 1's redesign.
      - sampler_track at the crossings (Crossings of the ranges).
+   * - R12
+     - At ff, 70 C under mismatch the comparator's D changed state 30 ns after a decision, and the
+       modulator stopped converting.
+     - serious
+     - Fixed: inverter-driven feet hold the rail latch statically until the precharge.
+     - comparator_hold, 8 samples at each corner.

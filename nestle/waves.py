@@ -177,3 +177,29 @@ def reset_release(data, vdd):
     faults |= cycle(l2_moves[~allowed])
 
     return {"errors": len(faults), "cycles": int(np.count_nonzero(ph1_rise > rst_rise[0]))}
+
+
+def decision_holds(data, vdd, settle):
+    """Strobes after which D changes state between the end of the decision and the fall of PHC.
+
+    A strobe runs from a rise of PHC through mid-supply to its next fall through mid-supply, and
+    its decision ends settle seconds after the rise. A strobe counts once if D crosses mid-supply
+    between the end of its decision and that fall. Only strobes whose fall lies in the record count.
+    """
+    if settle <= 0:
+        raise ValueError("the decision must end after the strobe rises")
+    rises = crossings(data, "phc", vdd, True)
+    falls = crossings(data, "phc", vdd, False)
+    d_moves = np.concatenate((crossings(data, "d", vdd, True), crossings(data, "d", vdd, False)))
+    strobes = flips = 0
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size == 0:
+            break
+        if rise + settle >= after[0]:
+            raise ValueError(f"PHC falls within {settle:g} s of its rise at {rise:g} s")
+        strobes += 1
+        flips += int(np.any((d_moves > rise + settle) & (d_moves < after[0])))
+    if strobes == 0:
+        raise ValueError("the record holds no whole strobe")
+    return {"flips": flips, "strobes": strobes}

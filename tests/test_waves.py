@@ -235,3 +235,68 @@ class ResetRelease(unittest.TestCase):
             write(Path(folder) / "reset_release.dat", release(step=0.2e-9), names[:-1])
             garbled = subprocess.run([sys.executable, str(script), "--cycles", "7"], env=env, capture_output=True, text=True)
             self.assertIn("no column for l2", garbled.stderr)
+
+
+def strobes(d_moves=(), cycles=6, step=0.05e-9):
+    """PHC strobing 1 ns rise, 94 ns high, every period from 10 ns, and D toggling at the given times."""
+    time = np.arange(0, cycles * PERIOD, step)
+    phc = np.zeros_like(time)
+    for k in range(cycles):
+        start = 10e-9 + k * PERIOD
+        phc += np.interp(time, [start, start + 1e-9, start + 95e-9, start + 96e-9], [0, VDD, VDD, 0], left=0, right=0)
+    flips = np.zeros(time.size, dtype=int)
+    for moment in d_moves:
+        flips += time >= moment
+    return {"time": time, "phc": phc, "d": np.where(flips % 2 == 1, VDD, 0.0)}
+
+
+class DecisionHolds(unittest.TestCase):
+    def test_decisions_inside_the_settling_time_do_not_count(self):
+        decided = [10e-9 + k * PERIOD + 3e-9 for k in range(6)]
+        self.assertEqual(waves.decision_holds(strobes(decided), VDD, 4e-9), {"flips": 0, "strobes": 6})
+
+    def test_flips_up_and_down_after_the_decision_count_once_a_strobe(self):
+        # strobe 1: D rises at 3 ns, falls back at 30 ns and rises at 40 ns; strobe 4: falls 6 ns after rise
+        start = [10e-9 + k * PERIOD for k in range(6)]
+        moves = [start[1] + 3e-9, start[1] + 30e-9, start[1] + 40e-9, start[4] + 6e-9]
+        self.assertEqual(waves.decision_holds(strobes(moves), VDD, 4e-9)["flips"], 2)
+        # the same flip 6 ns after the rise escapes a decision twice as long
+        self.assertEqual(waves.decision_holds(strobes([start[4] + 6e-9]), VDD, 8e-9)["flips"], 0)
+
+    def test_moves_while_phc_is_low_do_not_count(self):
+        # D moving in the precharge; an inverted PHC would take these for flips
+        moves = [10e-9 + k * PERIOD + 120e-9 for k in (1, 3)]
+        data = strobes(moves)
+        self.assertEqual(waves.decision_holds(data, VDD, 4e-9)["flips"], 0)
+        data["phc"] = VDD - data["phc"]
+        self.assertEqual(waves.decision_holds(data, VDD, 4e-9)["flips"], 2)
+
+    def test_strobe_cut_by_the_record_end_is_left_out(self):
+        data = strobes([10e-9 + 5 * PERIOD + 50e-9])
+        keep = data["time"] < 10e-9 + 5 * PERIOD + 60e-9
+        cut = {name: values[keep] for name, values in data.items()}
+        self.assertEqual(waves.decision_holds(cut, VDD, 4e-9), {"flips": 0, "strobes": 5})
+
+    def test_no_whole_strobe_fails(self):
+        data = strobes()
+        data["phc"] = np.zeros_like(data["time"])
+        with self.assertRaisesRegex(ValueError, "no whole strobe"):
+            waves.decision_holds(data, VDD, 4e-9)
+        with self.assertRaisesRegex(ValueError, "within"):
+            waves.decision_holds(strobes(), VDD, 100e-9)
+
+    def test_post_script_reads_its_file_and_checks_the_count(self):
+        script = Path(__file__).resolve().parents[1] / "benches" / "comparator_post.py"
+        moves = [10e-9 + 2 * PERIOD + 50e-9]
+        with tempfile.TemporaryDirectory() as folder:
+            write(Path(folder) / "comparator.dat", strobes(moves, step=0.2e-9), ("phc", "d"))
+            env = {**os.environ, "SIGNOFF_DIR": folder, "SIGNOFF_VDD": str(VDD)}
+            args = [sys.executable, str(script), "--settle", "4e-9"]
+            done = subprocess.run(args + ["--strobes", "6"], env=env, capture_output=True, text=True)
+            self.assertEqual(done.returncode, 0, done.stderr)
+            self.assertEqual(done.stdout.split("\n")[:2], ["hold_flips = 1", "hold_strobes = 6"])
+            short = subprocess.run(args + ["--strobes", "13"], env=env, capture_output=True, text=True)
+            self.assertNotEqual(short.returncode, 0)
+            write(Path(folder) / "comparator.dat", strobes(moves, step=0.2e-9), ("phc",))
+            garbled = subprocess.run(args + ["--strobes", "6"], env=env, capture_output=True, text=True)
+            self.assertIn("no column for d", garbled.stderr)

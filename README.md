@@ -51,7 +51,7 @@ capacitive common-mode feedback pulls the integrator outputs back to 0.45 V.
 ## Results
 
 The figures below come from the sign-off runs of `make test` by .ci/run on a clean clone of this
-tree (`signoff run signoff/nestle_sigma.toml` and `signoff run signoff/int1_core.toml`, 2026-12-23).
+tree (`signoff run signoff/nestle_sigma.toml` and `signoff run signoff/int1_core.toml`, 2026-12-24).
 Integrator 1 is drawn (layout/int1_core.tcl) and every bench of the whole-circuit configuration
 simulates its extracted netlist, with the other blocks as hand-written schematics (kit devices,
 junction areas, wire-load estimates). The Source column says which: "extracted" for integrator 1
@@ -81,10 +81,10 @@ held. The [datasheet](doc/datasheet.md) gives the same figures for the team that
 | Sampler tracked level, 0 and +/-0.8 FS | sampler_track | extracted | 0.244 V to 0.646 V | 0.241 V to 0.643 V | 0.244 V to 0.642 V | 0.2 V to 0.7 V |
 | Sampler charge gain at +/-0.8 FS | sampler_track | extracted | 1.0028 | 1.0034 | 0.9967 | 0.995 to 1.005 |
 | Input-referred offset, 8 mismatch samples | int1_offset | extracted | 4.66 mV worst | - | - | 5 mV |
-| SNDR at -6 dBFS | model | model | 65.5 dB | 66.6 dB | 64.3 dB | 68 dB, not met |
-| Dynamic range, SNDR at -60 dBFS + 60 dB | model | model | 71.4 dB | 72.2 dB | 70.3 dB | 76 dB, not met |
-| SFDR at -6 dBFS, spurs without noise | model | model | 90.9 dB | 91.8 dB | 85.2 dB | 80 dB |
-| In-band noise and distortion at -60 dBFS | model | model | 94.3 uV | 85.7 uV | 105.8 uV | 35 uV (stretch) |
+| SNDR at -6 dBFS | model | model | 65.4 dB | 66.3 dB | 64.4 dB | 68 dB, not met |
+| Dynamic range, SNDR at -60 dBFS + 60 dB | model | model | 71.4 dB | 72.4 dB | 70.2 dB | 76 dB, not met |
+| SFDR at -6 dBFS, spurs without noise | model | model | 89.4 dB | 89.8 dB | 85.4 dB | 80 dB |
+| In-band noise and distortion at -60 dBFS | model | model | 94.2 uV | 84.5 uV | 106.7 uV | 35 uV (stretch) |
 | Density gap, model against transistors, 256 cycles at +0.3 FS | agreement | model, extracted | 0 | 0 | 0.0078 | 0.015 |
 | Logic bench failures / unknown outputs after reset | logic_bench | RTL, Icarus | 0 / 0 | - | - | 0 / 0 |
 | Logic worst slack, slow / fast Liberty, 5% derate, each at its corner's gap | flow | routed, OpenROAD | 1.33 / 0.22 ns | - | - | 0 ns |
@@ -94,7 +94,8 @@ held. The [datasheet](doc/datasheet.md) gives the same figures for the team that
 | VICM from VREF | bias | schematic | 349.98 mV | 349.98 mV | 349.98 mV | 345 mV to 355 mV |
 | Clock non-overlap, phi1 to phi2 / phi2 to phi1 | clkgen | schematic | 4.3 / 4.4 ns | 6.2 / 6.3 ns | 3.4 / 3.5 ns | 3 ns to 8 ns |
 | Comparator strobe after phi1 falls | clkgen | schematic | 1.7 ns | 2.5 ns | 1.3 ns | 1 ns to 3 ns |
-| Comparator decision after the strobe | comparator | schematic | 2.0 ns | 2.7 ns | 2.5 ns | 4 ns |
+| Comparator decision after the strobe | comparator | schematic | 2.1 ns | 2.7 ns | 2.6 ns | 4 ns |
+| Strobes in which D changes state after the decision, 8 mismatch samples a corner | comparator | schematic | 0 | 0 | 0 | 0 (own row) |
 | Cycles in which RSTI or L2 moves when it must not, 65 cycles | reset_release | schematic | 0 | 0 | 0 | 0 (own row) |
 
 Integrator 1 drawn, from `signoff run signoff/int1_core.toml` on the GDS that `make layout`

@@ -16,6 +16,13 @@ Each block ran its shortest bench at all four, and the whole modulator at the fi
 design as it stands (the sampler with current sinks, integrator 2 with its doubled common-mode
 capacitors, integrator 1 extracted), on 2026-12-23.
 
+The table's comparator rows are those of the comparator before its rail latch held the decision
+(Design failures). With the hold, the comparator, logic and reset_release benches were run again at
+the four crossings (`signoff sim corners/crossings.toml comparator logic reset_release`,
+2026-12-24): comparator_hold reads 0 over 8 mismatch samples at each, the decision takes 2.387,
+2.995, 2.734 and 2.618 ns in the table's column order, and comparator_errors, reset_release and
+logic_transistors read 0. The modulator was not run again at the crossings.
+
 Every row holds at every crossing except the sampler's charge gain at two of them, and the dynamic
 range estimate misses 76 dB at every corner, as it does in sign-off. The sampler's charge gain reads 1.012 at ff_hot_highrc and 1.006 at
 ss_hot_lowv, over the 1.005 row, while the sign-off corners read 0.9967 to 1.0034. Both crossings

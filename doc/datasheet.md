@@ -75,10 +75,10 @@ are estimates too.
 
 | Parameter | Bench | Source | tt | ss_cold | ff_hot | Specification |
 |---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 1015.625 Hz, 20 kHz band | model | model | 65.5 dB | 66.6 dB | 64.3 dB | 68 dB, not met |
-| Dynamic range (SNDR at -60 dBFS + 60 dB) | model | model | 71.4 dB | 72.2 dB | 70.3 dB | 76 dB, not met |
-| SFDR, -6 dBFS, spurs without noise | model | model | 90.9 dB | 91.8 dB | 85.2 dB | 80 dB |
-| In-band noise and distortion at -60 dBFS, input-referred | model | model | 94.3 uVrms | 85.7 uVrms | 105.8 uVrms | 35 uVrms (stretch) |
+| SNDR, -6 dBFS, 1015.625 Hz, 20 kHz band | model | model | 65.4 dB | 66.3 dB | 64.4 dB | 68 dB, not met |
+| Dynamic range (SNDR at -60 dBFS + 60 dB) | model | model | 71.4 dB | 72.4 dB | 70.2 dB | 76 dB, not met |
+| SFDR, -6 dBFS, spurs without noise | model | model | 89.4 dB | 89.8 dB | 85.4 dB | 80 dB |
+| In-band noise and distortion at -60 dBFS, input-referred | model | model | 94.2 uVrms | 84.5 uVrms | 106.7 uVrms | 35 uVrms (stretch) |
 | In-band noise, input-referred, differential | noise | .noise estimate | 90.5 uVrms | 81.6 uVrms | 102.8 uVrms | |
 | Bitstream density at +0.3 FS, 256 cycles from reset | modulator | extracted | 0.3047 | 0.3047 | 0.2969 | 0.28 to 0.32 |
 | Density, model against transistors, same 256 cycles | agreement | model and extracted | 0 | 0 | 0.0078 | 0.015 |
@@ -90,7 +90,8 @@ are estimates too.
 | Smallest phase margin (integrator 1, reset phase) | int1_loop | extracted | 65.2 deg | 68.2 deg | 61.1 deg | 55 deg |
 | Sampler charge gain at +/-0.8 FS | sampler_track | extracted | 1.0028 | 1.0034 | 0.9967 | 0.995 to 1.005 |
 | Clock non-overlap, smaller of the two | clkgen | schematic | 4.3 ns | 6.2 ns | 3.4 ns | 3 ns to 8 ns |
-| Comparator decision after the strobe | comparator | schematic | 2.0 ns | 2.7 ns | 2.5 ns | 4 ns |
+| Comparator decision after the strobe | comparator | schematic | 2.1 ns | 2.7 ns | 2.6 ns | 4 ns |
+| Strobes in which D changes state after the decision, 8 mismatch samples a corner | comparator | schematic | 0 | 0 | 0 | 0 |
 | Logic bench failures, unknown outputs after reset | logic_bench | RTL (Icarus) | 0, 0 | - | - | 0, 0 |
 | Logic worst slack, slow / fast Liberty, 5% derate, each at its corner's gap | flow | routed layout (OpenROAD) | 1.33 / 0.22 ns | - | - | 0 ns |
 | Cycles in which RSTI or L2 moves when it must not | reset_release | schematic | 0 | 0 | 0 | 0 |

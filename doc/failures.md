@@ -255,3 +255,21 @@ Fix: 0.5 pF across R2, whose zero sits on that pole (CF R2 near C_S R1 || R2): t
 degrees at ff, 70 C, cubic -0.0006. 0.7 pF damped it as well but left an R2 CF tail that took the
 charge gain to 0.991 at ss, 0 C, and R2 is drawn 0.15% longer to centre the charge gain over the
 corners.
+
+## Comparator losing its decision after the strobe at ff, 70 C
+With the kit's mismatch on, one of 8 samples of the comparator bench at ff, 1.5 V, 70 C turned D
+over 30.5 ns after a strobe, and in the whole modulator at ff, 70 C two of 8 samples did it in most
+cycles, so both integrators ran to the rails. Cause: the gate logic turns the tail off once qa or
+qb falls, before the NMOS latch has regenerated. dp and dn then sink together to about 0.45 V,
+XM17 and XM18 turn off, and the low node of the rail latch floats at 0.5 V to 0.75 V against the
+lvt pfets' leakage, a few tenths of a uA each at 70 C. The NMOS latch then settles on its own
+mismatch, at times the other way, and tips the rail latch over. Fix: each rail-latch node drives
+a small inverter that turns on a long foot beside XM17 or XM18, so the rail latch holds the
+decision statically from the time its low node passes 0.70 V to 0.87 V until the precharge. Over
+8 mismatch samples at the three sign-off corners and at ff, fs, sf and ss at 70 C (plain ngspice
+with the kit's corner library), D no longer moves after the decision, and the low node stays
+below 0.1 of the supply 10 ns after the strobe (0.75 before). The whole modulator at ff, 70 C,
+1.5 V and 1.3 V, then reads a density of 0.3125 over 64 cycles in all 8 samples, and every move
+of D falls within 0.6 ns of the decision instant (signoff sim of a 64-cycle copy of the modulator
+bench). At fs, 70 C a 1 mV input still takes 5.3 ns to 6.4 ns to decide, as before; fs is not a
+sign-off corner, and the decision-time row holds at the three that are.

@@ -61,8 +61,9 @@ across R2, whose zero cancels the summing node's pole from the larger pair. Inte
 common-mode capacitors are doubled, because its common mode recovered too slowly behind the
 faster integrator 1 (Design failures).
 
-Figures of `signoff run signoff/nestle_sigma.toml` on this tree (integrator 1 extracted, the
-sampler schematic), against the sampler with sink resistors in the sign-off run before it:
+Figures of `signoff run signoff/nestle_sigma.toml` on the tree that brought in the current sinks
+(2026-12-23; integrator 1 extracted, the sampler schematic), against the sampler with sink
+resistors in the sign-off run before it:
 
 | Figure | Corner | Sink resistors | Current sinks |
 |---|---|---|---|

@@ -6,8 +6,8 @@ and only the seed of the noise samples changes between the columns.
 
 | Seed | SNDR at -6 dBFS (dB) | Dynamic range (dB) |
 |---|---|---|
-| 1 | 64.35 | 70.31 |
-| 2 | 65.57 | 71.85 |
-| 3 | 63.91 | 69.80 |
+| 1 | 64.37 | 70.24 |
+| 2 | 65.52 | 71.81 |
+| 3 | 63.87 | 69.76 |
 
-SNDR spans 63.91 dB to 65.57 dB (1.66 dB) and the dynamic range 69.80 dB to 71.85 dB (2.05 dB).
+SNDR spans 63.87 dB to 65.52 dB (1.65 dB) and the dynamic range 69.76 dB to 71.81 dB (2.05 dB).
