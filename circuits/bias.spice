@@ -7,8 +7,11 @@
 XMREF IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * bias line filter
-* 100 kOhm into 0.8 pF puts a 2 MHz pole between the reference diode's noise
-* and the mirrors of the sampler and integrator 1.
+* 100 kOhm (plus the diode's 8 kOhm) into the 0.8 pF here and about 15 pF of PMOS
+* mirror gates across the IP puts a pole near 100 kHz (85 kHz to 110 kHz over the
+* corners, .ac of the whole IP with the clock stopped) between the reference
+* diode's noise and the mirrors. The line recovers over microseconds once the
+* supply has pulled it up, so IBIAS must be present before VDD ramps.
 XRF1 IBIAS f1 VSS sky130_fd_pr__res_high_po w=1 l=150
 XRF2 f1 VBP VSS sky130_fd_pr__res_high_po w=1 l=150
 XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20

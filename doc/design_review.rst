@@ -477,3 +477,9 @@ review of that plan found in it, each fixed in the plan and held by a row that e
      - serious
      - Fixed: inverter-driven feet hold the rail latch statically until the precharge.
      - comparator_hold, 8 samples at each corner.
+   * - R13
+     - With IBIAS or VREF ramping alongside a 1 us supply ramp, the common mode settled later
+       than 2 us.
+     - lesser
+     - Not changed: IBIAS and VREF present before VDD is an operating condition.
+     - cm_startup, both present.

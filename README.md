@@ -77,7 +77,7 @@ held. The [datasheet](doc/datasheet.md) gives the same figures for the team that
 | Integrator 1 settling, 200 mV step to 0.2 mV, whole chain | int1_step | extracted | - | 69.3 ns | - | 80 ns |
 | The same, integrator 1 alone (int1_core configuration) | int1_step | extracted | - | 58.6 ns | - | 80 ns |
 | The same at ss, 1.3 V, 70 C, integrator 1 alone | int1_step | extracted | - | 67.0 ns | - | 80 ns (own row) |
-| Common mode within 10 mV after a 1 us supply ramp | cm_startup | extracted | 0.85 us | 1.44 us | 1.64 us | 2 us |
+| Common mode settled after a 1 us supply ramp, IBIAS and VREF present | cm_startup | extracted | 0.85 us | 1.44 us | 1.64 us | 2 us |
 | Sampler tracked level, 0 and +/-0.8 FS | sampler_track | extracted | 0.244 V to 0.646 V | 0.241 V to 0.643 V | 0.244 V to 0.642 V | 0.2 V to 0.7 V |
 | Sampler charge gain at +/-0.8 FS | sampler_track | extracted | 1.0028 | 1.0034 | 0.9967 | 0.995 to 1.005 |
 | Input-referred offset, 8 mismatch samples | int1_offset | extracted | 4.66 mV worst | - | - | 5 mV |

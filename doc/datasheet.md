@@ -60,6 +60,9 @@ The sign-off corners are tt (1.4 V, 27 C), ss_cold (ss, 1.3 V, 0 C, high R and C
 about 20 kOhm. The feedback resistor is drawn for a 100 Ohm source, and every further 100 Ohm
 lowers the gain by 0.5%.
 
+IBIAS and VREF must be present before VDD ramps for the start-up row to hold; the cm_startup
+bench holds them at 10 uA and 1.0 V from time 0.
+
 ## Electrical characteristics
 
 Every figure comes from the sign-off benches, run through `signoff` at the three corners on this
@@ -85,7 +88,7 @@ are estimates too.
 | Power from VDD and VREF | modulator | extracted | 1.058 mW | - | - | 1.2 mW |
 | Input-referred offset, 8 mismatch samples | int1_offset | extracted | 0.35 mV to 4.66 mV | - | - | 5 mV |
 | Integrator 1 settling, 200 mV step to 0.2 mV, whole chain / integrator 1 alone | int1_step | extracted | - | 69.3 / 58.6 ns | - | 80 ns |
-| Common mode settled after a 1 us supply ramp | cm_startup | extracted | 0.85 us | 1.44 us | 1.64 us | 2 us |
+| Common mode settled after a 1 us supply ramp, IBIAS and VREF present | cm_startup | extracted | 0.85 us | 1.44 us | 1.64 us | 2 us |
 | Sampler amplifier DC gain (the smallest at ff_hot) | sampler_loop | extracted | 67.2 dB | 68.5 dB | 60.6 dB | 60 dB |
 | Smallest phase margin (integrator 1, reset phase) | int1_loop | extracted | 65.2 deg | 68.2 deg | 61.1 deg | 55 deg |
 | Sampler charge gain at +/-0.8 FS | sampler_track | extracted | 1.0028 | 1.0034 | 0.9967 | 0.995 to 1.005 |
@@ -149,3 +152,7 @@ mismatch). The microcontroller may remove it in the digital domain, after the de
 The model is a sampled-data model. It carries each block's gain, curvature, settling, offset and
 noise as the transistor runs give them at each corner, but no mismatch, and the noise it adds is
 white. See Real-number model for the fits and their limits.
+
+With IBIAS or VREF ramping together with a 1 us supply ramp, the common mode settles later than
+2 us after the ramp, which fails the start-up row: the bias line's filter, loaded by every PMOS
+mirror gate of the IP, recovers over several microseconds once the supply has pulled it up.
