@@ -154,5 +154,6 @@ noise as the transistor runs give them at each corner, but no mismatch, and the 
 white. See Real-number model for the fits and their limits.
 
 With IBIAS or VREF ramping together with a 1 us supply ramp, the common mode settles later than
-2 us after the ramp, which fails the start-up row: the bias line's filter, loaded by every PMOS
-mirror gate of the IP, recovers over several microseconds once the supply has pulled it up.
+2 us after the ramp, which fails the start-up row. With IBIAS ramping, the slow node is the bias
+line: its filter, loaded by every PMOS mirror gate of the IP, recovers over several microseconds
+once the supply has pulled it up.
